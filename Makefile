@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dipico_tia.toml
 FRAME_RUN := build/signoff/dipico_tia.sim.frame/spec/frame/tt
 
-.PHONY: all logic frame test check crossings clean
+.PHONY: all logic frame test check crossings mismatch clean
 
 all: logic
 
@@ -26,6 +26,31 @@ test: logic
 
 check: test
 	$(SIGNOFF) run $(CONFIG)
+
+# each block's shortest bench at the corners that the ranges allow beyond sign-off's,
+# run once outside CI; every log is kept in build/crossings/ and the rows are printed
+CROSSING_CORNERS := fast_low_supply slow_passives_low fast_passives_high
+CROSSING_BENCHES := startup stability sh gain leakage noise
+
+crossings: logic
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner \
+	    > build/crossings/$$bench.$$corner.txt 2>&1 \
+	    || echo "crossings: $$bench at $$corner exited $$?" >> build/crossings/$$bench.$$corner.txt; \
+	done; done
+	cat build/crossings/*.txt | grep -E '^(row |crossings:)'
+
+# crosstalk, gain and 10 kHz supply rejection over 10 fixed-seed mismatch samples at tt
+MISMATCH_BENCHES := crosstalk gain psr_10k
+
+mismatch: logic
+	mkdir -p build/mismatch
+	for bench in $(MISMATCH_BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 10 > build/mismatch/$$bench.txt 2>&1 \
+	    || echo "mismatch: $$bench exited $$?" >> build/mismatch/$$bench.txt; \
+	done
+	cat build/mismatch/*.txt | grep -E '^(row |mismatch:|[a-z_0-9]+ tt mismatch)'
 
 clean:
 	rm -rf build
