@@ -1,0 +1,213 @@
+Integrator noise
+================
+
+The noise row is judged on an estimate, because ngspice has no periodic noise analysis.
+benches/noise.sp runs channel 1 of the schematic in its two states of the window and
+prints each term of the input-referred noise in pA rms. ``in_rms_pa`` is their root sum
+of squares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Source
+   * - ``loop_pa``
+     - wideband noise of the integrating loop at int above 5 kHz, sampled at the clamp
+       release (clamp closed) and at the sample (clamp open)
+   * - ``inband_pa``
+     - noise below 5 kHz after CDS, weighted by the 80 us window
+   * - ``ktc_clamp_pa``, ``ktc_sample_pa``
+     - kT/C of the clamp switch and of the sample switch
+   * - ``follower_pa``
+     - follower and its sink, sampled twice
+   * - ``reset_residual_pa``
+     - kT/C of the summing node at the reset release, left after 9 us of settling
+
+The loop term goes as sqrt(F k T / (beta C_L,eff)) C_int / t_int. The feedback factor
+beta is set by C_int and the electrode, so the design levers are the excess noise
+factor F of the OTA and the load C_L,eff (C_L with the clamped hold capacitor).
+
+Every figure below comes from the schematic, with estimated wire loads and junction
+areas, from ``signoff sim signoff/dipico_tia.toml BENCH --corner CORNER`` run from the
+project's root.
+
+Noise budget
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (pA rms)
+     - First cut, tt
+     - First cut, slow
+     - Now, tt
+     - Now, slow
+   * - ``loop_pa``
+     - 0.882
+     - 0.831
+     - 0.494
+     - 0.464
+   * - ``inband_pa``
+     - 0.276
+     - 0.286
+     - 0.201
+     - 0.204
+   * - ``ktc_sample_pa``
+     - 0.140
+     - 0.145
+     - 0.140
+     - 0.145
+   * - ``follower_pa``
+     - 0.125
+     - 0.174
+     - 0.118
+     - 0.141
+   * - ``ktc_clamp_pa``
+     - 0.072
+     - 0.075
+     - 0.072
+     - 0.075
+   * - ``reset_residual_pa``
+     - 0.006
+     - 0.018
+     - 0.057
+     - 0.089
+   * - ``in_rms_pa``
+     - 0.946
+     - 0.911
+     - 0.571
+     - 0.559
+
+The loop time constant (``tau_us``) is 3.29 us at tt and 4.01 us at slow, against
+1.82 us and 2.34 us in the first cut.
+
+Excess noise factor
+-------------------
+
+The operating points and noise shares in this section are from the circuit of the noise
+bench at tt on the schematic, with ngspice's per-device noise totals from 5 kHz to
+100 MHz at int.
+
+In the first cut every device of the OTA ran in weak inversion. The folding sources
+(gm/I near 16) and the output mirrors (gm/I near 22) had a gm close to the input
+device's, and the shared half, whose input noise reaches every output with weight 1,
+added as much again. The input device of the inverting half gave 24% of the noise power
+at int, so F was near 4.2. Three changes bring that share to 44%, so F is near 2.3:
+
+* The shared half is two inverting halves in parallel (two input devices, 16 folding
+  units, two cascodes), and its mirror has 4 units against 2 in each output. Each output
+  sees the shared half's noise at half the power of its own half.
+* The folding sources are built from pmos units of w=0.5 l=12 (vdsat 0.24 V at 0.1 uA,
+  gm/I near 7). The overdrive is held there by the fast, 70 C, 1.62 V crossing, where
+  int ends near 1.16 V.
+* The output mirrors are built from nmos units of w=0.5 l=16 (vdsat 0.17 V, gm/I near
+  10) and carry 0.2 uA each. vbnc comes from two weak diodes in series, so the mirror
+  sits at 0.24 V, and vbpc from two weak pmos diodes in series, so the folding source
+  sits at 0.29 V.
+
+C_L grew from 0.52 pF to 1.26 pF (w=25 l=25). To keep the loop time constant near 3 us
+the input current rose from 0.5 uA to 0.6 uA, paid for by a smaller output branch
+(0.2 uA in place of 0.3 uA).
+
+Levers
+------
+
+Each row adds one lever to the row above it. Noise is at tt, margin and gain at slow,
+and the supply current is the operating point of the noise bench at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - ``in_rms_pa``
+     - ``loop_pa``
+     - ``tau_us``
+     - ``pm_reset_deg``, slow
+     - ``a0_min_db``, slow
+     - Supply (uA)
+   * - first cut
+     - 0.946
+     - 0.882
+     - 1.82
+     - 75.7
+     - 72.1
+     - 6.69
+   * - shared half doubled, 1:2 mirror
+     - 0.836
+     - 0.773
+     - 1.84
+     - 78.6
+     - 72.1
+     - 7.47
+   * - folding sources and mirrors at low gm/I
+     - 0.748
+     - 0.690
+     - 1.80
+     - 76.0
+     - 75.5
+     - 7.42
+   * - 0.6 uA inputs, 0.2 uA output branches
+     - 0.726
+     - 0.670
+     - 1.52
+     - 73.1
+     - 79.9
+     - 7.44
+   * - C_L 1.26 pF
+     - 0.571
+     - 0.494
+     - 3.29
+     - 75.5
+     - 79.9
+     - 7.44
+
+The doubled shared half costs 0.8 uA of supply (about 1.4 uW). The longer time constant
+raises the reset residual to 0.06 pA at tt and 0.09 pA at slow, which is still small
+beside the other terms. S1 and S2 keep their widths, because the reset-state margin
+stays above 73 degrees at slow.
+
+Headroom and margin
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First cut
+     - Now
+     - Run
+   * - power (uW)
+     - 12.45
+     - 13.81
+     - frame, tt
+   * - linearity at the crossing (% FS)
+     - 0.056
+     - 0.086
+     - linearity, fast, ``--at vdd=1.62``
+   * - gain at the crossing (mV/pA)
+     - 2.29
+     - 2.28
+     - gain, fast, ``--at vdd=1.62``
+   * - ``pm_reset_deg``
+     - 77.6 / 75.7 / 77.4
+     - 79.5 / 75.5 / 79.1
+     - stability, tt / slow / fast
+   * - ``pm_integrate_deg``
+     - 89.4 / 90.2 / 89.5
+     - 89.6 / 89.8 / 89.6
+     - stability, tt / slow / fast
+   * - ``a0_min_db``
+     - 77.5 / 72.1 / 80.1
+     - 83.5 / 79.9 / 84.8
+     - stability, tt / slow / fast
+
+The higher folding-source overdrive uses about 0.16 V more of the room above int, which
+shows as the small rise in linearity error at the crossing.
+
+Extracted core
+--------------
+
+The drawn core adds capacitance on the summing node, which lowers beta. Only the loop
+and in-band terms grow with it, roughly as the square root of C_sum. Scaling the tt terms
+above that way, the estimate reaches the 0.8 pA bound for the extracted core only when
+C_sum about doubles from its 1.19 pF, so the drawn core has ample room.
