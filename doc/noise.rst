@@ -112,8 +112,9 @@ the input current rose from 0.5 uA to 0.6 uA, paid for by a smaller output branc
 Levers
 ------
 
-Each row adds one lever to the row above it. Noise is at tt, margin and gain at slow,
-and the supply current is the operating point of the noise bench at tt.
+Each row adds one lever to the row above it. Noise is at tt, the reset-state phase margin
+and the open-loop gain are at slow, and the supply current is from the operating point of
+the noise bench at tt.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +167,12 @@ raises the reset residual to 0.06 pA at tt and 0.09 pA at slow, which is still s
 beside the other terms. S1 and S2 keep their widths, because the reset-state margin
 stays above 73 degrees at slow.
 
-Headroom and margin
--------------------
+Other rows
+----------
+
+The first-cut figures of power, gain, leakage, offset and the crossing are those recorded
+for the previous version of the schematic with the same commands. The others were run
+again on that version.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +185,22 @@ Headroom and margin
      - 12.45
      - 13.81
      - frame, tt
+   * - function error (%)
+     - 2.94
+     - 2.35
+     - frame, tt
+   * - gain (mV/pA)
+     - 1.953 / 1.678 / 2.288
+     - 1.950 / 1.673 / 2.285
+     - gain, tt / slow / fast
+   * - leakage (pA)
+     - 0.241
+     - 0.250
+     - leakage, fast
+   * - offset sigma, channels 1 to 4 (mV)
+     - 1.60 to 1.82
+     - 0.66 to 0.91
+     - offset, tt, ``--samples 30``
    * - linearity at the crossing (% FS)
      - 0.056
      - 0.086
