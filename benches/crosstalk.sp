@@ -1,8 +1,10 @@
-crosstalk between channels, each channel stepped in turn, and overrange aggressors
-* Frame n starts at 20 us + n x 100 us, phases from the bench. Victims sit at 125 pA.
-* Frames 1 and 2 step channel 1 from 25 to 225 pA, frames 3 and 4 channel 2, frames 5
-* and 6 channel 3, frames 7 and 8 channel 4. Frame 9 has every channel at 125 pA, and
-* frames 10 to 12 drive channel 1 at 500 pA, 2.5 nA and -250 pA against it.
+crosstalk between channels, frame memory and overrange aggressors
+* Frame n starts at 20 us + n x 100 us, phases from the bench, and every current change
+* falls 1 us into a frame. Victims sit at 125 pA. Channel a is the aggressor in frames
+* 6a - 4 to 6a - 2: 25 pA, then 225 pA twice. It returns to 125 pA in the next frame,
+* and the next aggressor starts three frames later, so every victim has been constant
+* for three frames when it is read. Frame 26 is the base of the overrange cases, where
+* channel 1 drives 500 pA, 2.5 nA and -250 pA in frames 27 to 29.
 
 .include ../ip/tia_afe.spice
 .include ../ip/tia_core.spice
@@ -16,10 +18,11 @@ Rcm vcm_src vcm 10k
 XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
 
 * electrodes
-Iel1 el1 0 pwl(0 0 20u 0 21u 125p 120u 125p 121u 25p 220u 25p 221u 225p 320u 225p 321u 125p 1020u 125p 1021u 500p 1120u 500p 1121u 2500p 1220u 2500p 1221u -250p)
-Iel2 el2 0 pwl(0 0 20u 0 21u 125p 320u 125p 321u 25p 420u 25p 421u 225p 520u 225p 521u 125p)
-Iel3 el3 0 pwl(0 0 20u 0 21u 125p 520u 125p 521u 25p 620u 25p 621u 225p 720u 225p 721u 125p)
-Iel4 el4 0 pwl(0 0 20u 0 21u 125p 720u 125p 721u 25p 820u 25p 821u 225p 920u 225p 921u 125p)
+Iel1 el1 0 pwl(0 0 20u 0 21u 25p 320u 25p 321u 225p 520u 225p 521u 125p
++ 2720u 125p 2721u 500p 2820u 500p 2821u 2500p 2920u 2500p 2921u -250p)
+Iel2 el2 0 pwl(0 0 20u 0 21u 125p 520u 125p 521u 25p 920u 25p 921u 225p 1120u 225p 1121u 125p)
+Iel3 el3 0 pwl(0 0 20u 0 21u 125p 1120u 125p 1121u 25p 1520u 25p 1521u 225p 1720u 225p 1721u 125p)
+Iel4 el4 0 pwl(0 0 20u 0 21u 125p 1720u 125p 1721u 25p 2120u 25p 2121u 225p 2320u 225p 2321u 125p)
 Ce1 el1 0 1p
 Ce2 el2 0 1p
 Ce3 el3 0 1p
@@ -34,49 +37,77 @@ Cl4 out4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4
-tran 0.1u 1322u
+tran 0.1u 3022u
 
-* sampled step of every channel in frames 1 to 12
-let sampled = vector(48)
-foreach frame 1 2 3 4 5 6 7 8 9 10 11 12
-  let t_clamp = 36e-6 + 100e-6*$frame
-  let t_held = 121e-6 + 100e-6*$frame
+* sampled step of every channel in frames 1 to 29
+* A failed meas keeps the value it had, so each one starts from a sentinel.
+let sampled = vector(120)
+let missing = 0
+let frame = 1
+while frame <= 29
+  let t_clamp = 36e-6 + 100e-6*frame
+  let t_held = 121e-6 + 100e-6*frame
   foreach ch 1 2 3 4
+    let clamp = 1e30
+    let held = 1e30
     meas tran clamp find v(out$ch) at=$&t_clamp
     meas tran held find v(out$ch) at=$&t_held
-    let sampled[4*($frame - 1) + $ch - 1] = held - clamp
+    if abs(clamp) > 1e29 | abs(held) > 1e29
+      let missing = missing + 1
+    end
+    let sampled[4*frame + $ch - 1] = held - clamp
   end
+  let frame = frame + 1
+end
+if missing > 0
+  echo "crosstalk.measure = failed ($&missing samples)"
+  quit 1
 end
 
-* victims against the driven channel
+* victims against the driven channel, and the driven channel's second frame
 let worst = 0
+let least = 100
+let memory_worst = 0
 foreach aggressor 1 2 3 4
-  let lo = 4*(2*$aggressor - 2)
-  let hi = 4*(2*$aggressor - 1)
-  let driven = sampled[hi + $aggressor - 1] - sampled[lo + $aggressor - 1]
+  let low = 4*(6*$aggressor - 4)
+  let high = low + 4
+  let second = low + 8
+  let driven = sampled[high + $aggressor - 1] - sampled[low + $aggressor - 1]
+  let memory = 100*abs(sampled[second + $aggressor - 1] - sampled[high + $aggressor - 1])/abs(driven)
+  echo "memory_pct_ch$aggressor = $&memory"
+  let memory_worst = max(memory_worst, memory)
   foreach victim 1 2 3 4
     if $victim <> $aggressor
-      let moved = abs(sampled[hi + $victim - 1] - sampled[lo + $victim - 1])
+      let moved = abs(sampled[high + $victim - 1] - sampled[low + $victim - 1])
       let share = 100*moved/abs(driven)
       echo "pct_$aggressor$victim = $&share"
-      if share > worst
-        let worst = share
-      end
+      let worst = max(worst, share)
+      let least = min(least, share)
     end
   end
 end
+let pair_spread_pct = worst - least
+echo "pair_spread_pct = $&pair_spread_pct"
+echo "memory_pct = $&memory_worst"
 echo "worst_pct = $&worst"
 
-* overrange on channel 1 against frame 9
-foreach case 10 11 12
+* overrange on channel 1 against frame 26
+let base = 4*26
+foreach case 27 28 29
   let moved_mv = 0
   foreach victim 2 3 4
-    let shift = 1e3*abs(sampled[4*($case - 1) + $victim - 1] - sampled[32 + $victim - 1])
-    if shift > moved_mv
-      let moved_mv = shift
-    end
+    let shift = 1e3*abs(sampled[4*$case + $victim - 1] - sampled[base + $victim - 1])
+    let moved_mv = max(moved_mv, shift)
   end
-  echo "overrange_mv_frame$case = $&moved_mv"
+  if $case = 27
+    echo "overrange_500p_mv = $&moved_mv"
+  end
+  if $case = 28
+    echo "overrange_2500p_mv = $&moved_mv"
+  end
+  if $case = 29
+    echo "overrange_minus250p_mv = $&moved_mv"
+  end
 end
 .endc
 .end

@@ -2,11 +2,15 @@
 * Frame n starts at 20 us + n x 100 us. rst is high from +2.5 to +6.5 us (and through
 * power-up), mid is low from +1.5 to +7.5 us, smp is high from +8.5 to +96.5 us and cds
 * from +8.5 to +16.5 us. The clamp level is read at +16 us, the held output at +101 us.
-Vrst rst_src 0 pulse({vdd} 0 26.5u 5n 5n 96u 100u)
-Rrst rst_src rst 1k
-Vmid mid_src 0 pulse(0 {vdd} 27.5u 5n 5n 94u 100u)
-Rmid mid_src mid 1k
-Vsmp smp_src 0 pulse(0 {vdd} 28.5u 5n 5n 88u 100u)
-Rsmp smp_src smp 1k
-Vcds cds_src 0 pulse(0 {vdd} 28.5u 5n 5n 8u 100u)
-Rcds cds_src cds 1k
+* The sources stand in for the sequencer's output register. The line drivers are the
+* macro's own, on the bench's vdd, so supply ripple reaches the switch levels.
+Vrst rst_q 0 pulse({vdd} 0 26.5u 1n 1n 96u 100u)
+Vmid mid_q 0 pulse(0 {vdd} 27.5u 1n 1n 94u 100u)
+Vsmp smp_q 0 pulse(0 {vdd} 28.5u 1n 1n 88u 100u)
+Vcds cds_q 0 pulse(0 {vdd} 28.5u 1n 1n 8u 100u)
+
+* line drivers
+XDR1 rst_q 0 0 vdd vdd rst sky130_fd_sc_hd__buf_4
+XDR2 mid_q 0 0 vdd vdd mid sky130_fd_sc_hd__buf_4
+XDR3 smp_q 0 0 vdd vdd smp sky130_fd_sc_hd__buf_4
+XDR4 cds_q 0 0 vdd vdd cds sky130_fd_sc_hd__buf_4
