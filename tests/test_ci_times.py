@@ -86,3 +86,28 @@ def test_command_bench_without_start_fails(tmp_path):
     (folder / "command.log").write_text("failures = 0\n")
     with pytest.raises(ValueError):
         ci_times.run_seconds(folder)
+
+
+def test_sum_of_bench_times(tmp_path):
+    make_run(tmp_path, "gain", "slow", 30)
+    make_run(tmp_path, "psr_10k", "fast", 245)
+    make_run(tmp_path, "frame", "tt", 500, "time_points = 1000\nTransient analysis time = 250\n")
+    done = subprocess.run([sys.executable, SCRIPT, tmp_path], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "all benches: 775 s in 3 runs" in done.stdout
+
+
+def test_log_older_than_deck_fails(tmp_path):
+    folder = make_run(tmp_path, "gain", "tt", 30)
+    os.utime(folder / "run.sp", (5000, 5000))
+    with pytest.raises(ValueError):
+        ci_times.run_seconds(folder)
+
+
+def test_sum_fails_on_garbled_run(tmp_path):
+    make_run(tmp_path, "frame", "tt", 500, "time_points = 1000\nTransient analysis time = 250\n")
+    folder = make_run(tmp_path, "gain", "tt", 30)
+    os.utime(folder / "run.sp", (5000, 5000))
+    done = subprocess.run([sys.executable, SCRIPT, tmp_path], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "all benches" not in done.stdout

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Prints the wall time of every bench run under a sign-off output folder and the frame
-bench's transient time steps per second."""
+"""Prints the wall time of every bench run under a sign-off output folder, their sum, and
+the frame bench's transient time steps per second."""
 
 import re
 import sys
@@ -16,7 +16,10 @@ def run_seconds(folder):
         if (folder / end).is_file():
             if not (folder / start).is_file():
                 raise ValueError(f"{folder}: {start} is missing")
-            return (folder / end).stat().st_mtime - (folder / start).stat().st_mtime
+            seconds = (folder / end).stat().st_mtime - (folder / start).stat().st_mtime
+            if seconds < 0:
+                raise ValueError(f"{folder}: {end} is older than {start}")
+            return seconds
     raise ValueError(f"{folder}: no run.log or command.log")
 
 
@@ -34,8 +37,12 @@ def main(root):
                    for path in Path(root).glob(pattern)})
     if not runs:
         raise ValueError(f"{root}: no bench runs found")
+    total = 0.0
     for folder in runs:
-        print(f"bench {folder.parent.name} {folder.name}: {run_seconds(folder):.0f} s")
+        seconds = run_seconds(folder)
+        total += seconds
+        print(f"bench {folder.parent.name} {folder.name}: {seconds:.0f} s")
+    print(f"all benches: {total:.0f} s in {len(runs)} runs")
     frames = [folder for folder in runs if folder.parent.name == "frame" and folder.name == "tt"]
     if len(frames) != 1:
         raise ValueError(f"{root}: no frame run at tt")
