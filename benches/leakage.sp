@@ -12,14 +12,14 @@ Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
 
 * one reset, then integrating and tracking to the end
-Vrst rst_src 0 pwl(0 {vdd} 26.5u {vdd} 26.505u 0)
-Rrst rst_src rst 1k
-Vmid mid_src 0 pwl(0 0 27.5u 0 27.505u {vdd})
-Rmid mid_src mid 1k
-Vsmp smp_src 0 pwl(0 0 28.5u 0 28.505u {vdd})
-Rsmp smp_src smp 1k
-Vcds cds_src 0 pwl(0 0 28.5u 0 28.505u {vdd} 36.5u {vdd} 36.505u 0)
-Rcds cds_src cds 1k
+Vrst rst_q 0 pwl(0 {vdd} 26.5u {vdd} 26.501u 0)
+Vmid mid_q 0 pwl(0 0 27.5u 0 27.501u {vdd})
+Vsmp smp_q 0 pwl(0 0 28.5u 0 28.501u {vdd})
+Vcds cds_q 0 pwl(0 0 28.5u 0 28.501u {vdd} 36.5u {vdd} 36.501u 0)
+XDR1 rst_q 0 0 vdd vdd rst sky130_fd_sc_hd__buf_4
+XDR2 mid_q 0 0 vdd vdd mid sky130_fd_sc_hd__buf_4
+XDR3 smp_q 0 0 vdd vdd smp sky130_fd_sc_hd__buf_4
+XDR4 cds_q 0 0 vdd vdd cds sky130_fd_sc_hd__buf_4
 
 XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
 

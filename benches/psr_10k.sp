@@ -64,7 +64,7 @@ Clr4 outr4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4 outr1 outr2 outr3 outr4
-tran 0.1u 722u
+tran 0.1u 822u
 
 * shifts against the ripple-free copy, each meas from a sentinel
 let missing = 0

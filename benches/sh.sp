@@ -21,23 +21,25 @@ Vint int_src 0 pwl(0 0.8 16u 0.8 96u 0.8 100u 0.8 100.5u 0.8
 Rint int_src in 100k
 Cint in 0 0.55p
 
-* logic phases, 100 us frame
-Vsmp smp 0 pulse(0 {vdd} 8u 3n 3n 88u 100u)
-Vcds cds 0 pulse(0 {vdd} 8u 3n 3n 8u 100u)
+* logic phases, 100 us frame, through the macro's line drivers
+Vsmp smp_q 0 pulse(0 {vdd} 8u 1n 1n 88u 100u)
+Vcds cds_q 0 pulse(0 {vdd} 8u 1n 1n 8u 100u)
+XDR1 smp_q 0 0 vdd vdd smp sky130_fd_sc_hd__buf_4
+XDR2 cds_q 0 0 vdd vdd cds sky130_fd_sc_hd__buf_4
 
 XSH in out vcm smp cds vbsf vdd 0 tia_sh
 Cload out 0 2p
 
 .control
 set num_threads=1
-save v(in) v(out) v(xsh.gate) i(vsup)
+save v(in) v(out) v(xsh.gate) i(vsup) v(vdd) v(smp) v(xsh.pre) v(xsh.trackb)
 tran 5n 310u
 
 * A failed meas keeps what its vector held before, so every figure starts as a
 * sentinel that the check below catches.
 set figures = ( clamp0 clamp1 clamp2 held0 held1 held2 gate_clamp0 gate_clamp2
 + gate_held0 gate_held2 start0 start1 start2 end0 end1 end2
-+ release0 late2 last0 last1 last2 isup headroom )
++ release0 late2 last0 last1 last2 isup headroom smp_rise pre_fall track_on )
 foreach name $figures
   let $name = 1e30
 end
@@ -75,6 +77,14 @@ meas tran last2 find v(out) at=308u
 meas tran isup avg i(vsup) from=100u to=200u
 meas tran headroom min v(out) from=0u to=310u
 
+* plate precharge in the middle frame, ended before the sample switch closes
+meas tran supply avg v(vdd) from=100u to=200u
+let half_supply = supply/2
+set threshold = "$&half_supply"
+meas tran smp_rise when v(smp)=$threshold rise=2
+meas tran pre_fall when v(xsh.pre)=$threshold fall=2
+meas tran track_on when v(xsh.trackb)=$threshold fall=2
+
 let total = 0
 foreach name $figures
   let total = total + abs($name)
@@ -103,6 +113,8 @@ let droop_0_mv = 1000 * (held0 - last0)
 let droop_300_mv = 1000 * (held1 - last1)
 let droop_600_mv = 1000 * (held2 - last2)
 let supply_ua = -1e6 * isup
+let precharge_ns = 1e9 * (pre_fall - smp_rise)
+let precharge_gap_ns = 1e9 * (track_on - pre_fall)
 let sink_headroom = headroom
 
 echo "gmin = 1e-15"
@@ -112,6 +124,7 @@ print gain_spread_pct k_600 a_sf_600
 print pedestal_mv release_mv settle_mv
 print droop_0_mv droop_300_mv droop_600_mv
 print supply_ua sink_headroom
+print precharge_ns precharge_gap_ns
 .endc
 
 .end

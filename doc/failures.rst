@@ -81,3 +81,21 @@ room. The linearity bench at that crossing (`signoff sim ... linearity --corner 
 tia_int now has a 15 fF shift capacitor on the summing node. Its lower plate is held at
 vss during the reset and moved to vcm as the reset opens, so the loop starts int 0.3 V
 below vcm. The same runs then gave 0.056% of full scale and 2.29 mV/pA.
+
+Previous frame carried into the next through the hold plate
+-----------------------------------------------------------
+
+With every victim held constant for three frames, the crosstalk bench (`signoff sim
+signoff/dipico_tia.toml crosstalk --corner tt`, schematic) showed that the second frame
+after a 200 pA step read 0.34% of the step below the first, in every channel
+(memory_pct_ch1 to memory_pct_ch4 of 0.337 to 0.338%). The error was already in int,
+not in the hold or the follower.
+
+The hold plate and its 50 fF plate capacitor still held the end level of the last
+frame when smp rose, and were tied to int at once. That put a charge of about 54 fF
+times the last frame's swing on int. The integrating loop, with its low feedback factor,
+had not removed all of it by the clamp release, and the rest decayed during the window.
+
+tia_sh now takes the plate to vcm for about 0.9 us after smp rises and only then
+connects it to int, so the charge on int no longer depends on the last frame. The same
+run then gave memory_pct of 0.016% (0.006 to 0.016% over the channels).

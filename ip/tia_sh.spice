@@ -7,12 +7,12 @@ XNI2 cdsb cds vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XPI2 cdsb cds vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, one small gate
 
 * rise delay of smp
-* A starved pull-down from the follower bias discharges the delay node, about 0.2 us
+* A starved pull-down from the follower bias discharges the delay node, about 0.9 us
 * at tt. The fall of smp is not delayed, so the window keeps its length.
 XNW1 slowb smp starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNW2 starve vbsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one sink unit, about 0.1 uA
 XPW1 slowb smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCW slowb vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+XCW slowb vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF
 XND1 late slowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD1 late slowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XND2 lateb late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -47,8 +47,8 @@ XPS in trackb plate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * gave int a charge in proportion to that level, which the slow integrating loop had
 * not removed by the clamp release, so 0.34% of the last frame's change showed in the
 * next. Taking the plate to vcm first makes the charge the same in every frame.
-XNR plate pre vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPR plate preb vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNR plate pre vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPR plate preb vcm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold capacitor, top plate on the follower gate
 XCH gate plate sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, k near 0.98
