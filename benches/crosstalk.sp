@@ -32,6 +32,8 @@ Cl2 out2 0 2p
 Cl3 out3 0 2p
 Cl4 out4 0 2p
 
+* reltol is tightened because the default 1e-3 left errors of up to 1 mV on the floating
+* hold nodes at slow, which moved single pairs by 0.03%.
 .options gmin=1e-15 klu reltol=1e-4
 .control
 set num_threads=1

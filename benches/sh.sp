@@ -1,6 +1,6 @@
 tia_sh unit bench: cds sample and hold over three frames
 
-.options gmin=1e-15
+.options gmin=1e-15 reltol=1e-4
 
 * supply and references
 Vsup vsup 0 {vdd}
