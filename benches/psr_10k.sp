@@ -59,9 +59,7 @@ Clr2 outr2 0 2p
 Clr3 outr3 0 2p
 Clr4 outr4 0 2p
 
-* reltol is tightened because the default 1e-3 leaves errors of tenths of a mV on the
-* floating hold nodes, the size of the shifts read here.
-.options gmin=1e-15 klu reltol=1e-4
+.options gmin=1e-15 klu
 .control
 set num_threads=1
 echo "gmin = 1e-15"

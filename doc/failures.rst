@@ -99,3 +99,17 @@ had not removed all of it by the clamp release, and the rest decayed during the 
 tia_sh now takes the plate to vcm for about 0.9 us after smp rises and only then
 connects it to int, so the charge on int no longer depends on the last frame. The same
 run then gave memory_pct of 0.016% (0.006 to 0.016% over the channels).
+
+Crosstalk pairs that disagreed at slow
+--------------------------------------
+
+After the memory fix the crosstalk bench at slow (`signoff sim signoff/dipico_tia.toml
+crosstalk --corner slow`, schematic) gave pairs from 0.008 to 0.055%, although the
+schematic is symmetrical and the three pairs of each aggressor agreed exactly. Frames 13
+and 19, each the third frame after a channel dropped to 25 pA, read 1 mV low on the
+channels at 125 pA and 1 mV high on the one at 25 pA. With ngspice's default reltol of
+1e-3 a node near 1 V converges only to about 1 mV, and the floating hold nodes keep such
+errors.
+
+The benches that read sub-mV differences now set reltol to 1e-4. The same run at slow
+then gave pairs from 0.0246 to 0.0253% and took 11% longer.
