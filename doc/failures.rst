@@ -98,7 +98,8 @@ had not removed all of it by the clamp release, and the rest decayed during the 
 
 tia_sh now takes the plate to vcm for about 0.9 us after smp rises and only then
 connects it to int, so the charge on int no longer depends on the last frame. The same
-run then gave memory_pct of 0.016% (0.006 to 0.016% over the channels).
+bench, with the tighter reltol of the next entry, then gave memory_pct of 0.012% at tt,
+0.041% at slow and 0.011% at fast.
 
 Crosstalk pairs that disagreed at slow
 --------------------------------------
