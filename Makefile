@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dipico_tia.toml
 FRAME_RUN := build/signoff/dipico_tia.sim.frame/spec/frame/tt
 
-.PHONY: all logic frame test check crossings clean
+.PHONY: all logic frame test check crossings clean layout layout-png
 
 all: logic
 
@@ -20,6 +20,16 @@ build/tia_seq.spice: build/tia_seq.v tools/gates2spice.py
 frame: logic
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 	$(PYTHON) tools/plot_frame.py $(FRAME_RUN)/frame_outputs.txt build/frame.png
+
+layout: build/tia_core.gds
+
+build/tia_core.gds: layout/tia_core.tcl
+	mkdir -p build
+	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../layout/tia_core.tcl > magic.log
+
+# doc/tia_core_layout.png is generated from build/tia_core.gds
+layout-png: build/tia_core.gds
+	klayout -zz -r tools/layout_png.py -rd gds=build/tia_core.gds -rd png=doc/tia_core_layout.png
 
 test: logic
 	$(PYTHON) -m pytest -q tests

@@ -81,3 +81,24 @@ room. The linearity bench at that crossing (`signoff sim ... linearity --corner 
 tia_int now has a 15 fF shift capacitor on the summing node. Its lower plate is held at
 vss during the reset and moved to vcm as the reset opens, so the loop starts int 0.3 V
 below vcm. The same runs then gave 0.056% of full scale and 2.29 mV/pA.
+
+Summing node coupled to its own output through the capacitor contact
+--------------------------------------------------------------------
+
+The first extraction of the drawn core (`signoff extract signoff/tia_core.toml
+tia_core`) put 2.48 fF from each el net to its own int net, 6% of Cint, which would
+lower the gain of the extracted core by the same amount. The kit's cap_mim_m3_1 cell
+covers the whole plate with its metal4 contact, and Magic counts metal4 over the metal3
+bottom plate (84 aF/um2 and fringe) although capm lies between them. The capacitors are
+now drawn with a narrow top contact (ccov 10 for Cint and the start-level capacitor,
+ccov 3 for C_L), which leaves 1.20 fF, of which 0.73 fF belongs to the lone Cint cell.
+
+Summing node beside the next channel's lines
+--------------------------------------------
+
+In the same extraction el2 to el4 each had 0.023 to 0.027 fF to the int net of the
+channel on their left, and about 0.025 fF to its shift line and 0.028 fF to vdd. The
+integrator's local lines ran to the edge of their column, 2.3 um from the next
+channel's summing-node riser. Each line now ends at its own riser, and a vss-tied
+metal2 shield stands in every gap between columns, which brings every such coupling
+to 0.006 fF or less.

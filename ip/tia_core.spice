@@ -6,15 +6,4 @@ XI2 el2 int2 vcm rst mid vdd vss tia_int
 XI3 el3 int3 vcm rst mid vdd vss tia_int
 XI4 el4 int4 vcm rst mid vdd vss tia_int
 
-* estimated wire loads until the core is drawn
-CW1 el1 vss 5f
-CW2 el2 vss 5f
-CW3 el3 vss 5f
-CW4 el4 vss 5f
-CO1 int1 vss 10f
-CO2 int2 vss 10f
-CO3 int3 vss 10f
-CO4 int4 vss 10f
-CV vcm vss 20f
-
 .ends

@@ -1,0 +1,581 @@
+# device list of ip/tia_ota.spice and ip/tia_int.spice
+set in_w 2.5
+set in_l 4
+set in_order {1 2 0 3 4 4 3 0 2 1}
+set cas_w 4
+set cas_l 1
+set unit_w 2
+set unit_l 4
+set tail_units 25
+set mirror_units {3 3 3 3 3}
+set tail_rows 2
+set fold_w 3
+set fold_l 4
+set fold_units {8 8 8 8 8}
+set fold_rows 3
+set pcas_w 4
+set pcas_l 1
+set cint_side 4.33
+set cl_side 16
+set cx_side 2.6
+set cint_cover 10
+set cx_cover 10
+set cl_cover 3
+set s1_w 4
+set s2_w 2
+set s3_w 1
+set small_w 0.42
+set switch_l 0.15
+
+set unit_pitch 5.0
+set line_pitch 0.72
+set gap 0.3
+
+load tia_core -force
+drc off
+
+proc q {v} { expr {round($v * 200.0) / 200.0} }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+proc via {layer x y} {
+    set h [dict get {via1 0.16 via2 0.185 via3 0.19} $layer]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hwire {layer y x1 x2 {w 0.32}} {
+    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
+}
+
+proc vwire {layer x y1 y2 {w 0.32}} {
+    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
+}
+
+proc tap {kind y x1 x2} {
+    set diff [expr {$kind eq "p" ? "psubdiff" : "nsubdiff"}]
+    set cont [expr {$kind eq "p" ? "psubdiffcont" : "nsubdiffcont"}]
+    rect $diff $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect $cont [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect locali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    hwire metal1 $y $x1 $x2
+}
+
+# kit device with its diffusion corner at x0 y0, returns its terminal geometry
+proc fet {kind name x0 y0 w l nf {top 1}} {
+    if {$kind eq "p"} { set dx 0.18; set dy 0.5; set sg 0.205 } else { set dx 0; set dy 0.44; set sg 0.16 }
+    box [q [expr {$x0 - $dx}]]um [q [expr {$y0 - $dy}]]um [q [expr {$x0 - $dx}]]um [q [expr {$y0 - $dy}]]um
+    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $name w $w l $l nf $nf guard 0 topc $top botc 1
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend cols [expr {$x0 + 0.145 + $i * ($l + 0.29)}] }
+    set fingers {}
+    for {set i 0} {$i < $nf} {incr i} { lappend fingers [expr {$x0 + 0.29 + $l / 2.0 + $i * ($l + 0.29)}] }
+    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    dict create cols $cols fingers $fingers half $half y0 $y0 w $w \
+        bottom [list [expr {$y0 - $sg - 0.23}] [expr {$y0 - $sg}]] \
+        top [list [expr {$y0 + $w + $sg}] [expr {$y0 + $w + $sg + 0.23}]]
+}
+
+# drain or source column to a horizontal line
+proc sd_hook {x y ybus} {
+    via via1 $x $y
+    vwire metal2 $x $y $ybus
+    via via1 $x $ybus
+}
+
+# gate strip to the next line with metal1, or to any line through metal2
+proc gate_hook {dev side ybus adjacent} {
+    lassign [dict get $dev $side] s1 s2
+    set half [dict get $dev half]
+    foreach x [dict get $dev fingers] {
+        if {$adjacent} {
+            if {$side eq "top"} { rect metal1 [expr {$x - $half}] $s1 [expr {$x + $half}] [expr {$ybus + 0.16}] } \
+            else { rect metal1 [expr {$x - $half}] [expr {$ybus - 0.16}] [expr {$x + $half}] $s2 }
+            continue
+        }
+        if {$side eq "top"} { set p1 $s1; set p2 [expr {$s1 + 0.33}] } else { set p1 [expr {$s2 - 0.33}]; set p2 $s2 }
+        rect metal1 [expr {$x - max($half, 0.16)}] $p1 [expr {$x + max($half, 0.16)}] $p2
+        set yv [expr {($p1 + $p2) / 2.0}]
+        sd_hook $x $yv $ybus
+    }
+}
+
+# horizontal lines between two rows, lowest first
+proc zone {name nets ystart x1 x2 {taps {}}} {
+    global zones line_pitch buses
+    set y [expr {$ystart + 0.16}]
+    foreach net $nets {
+        dict set zones $name $net $y
+        if {[dict exists $taps $net]} { tap [dict get $taps $net] $y $x1 $x2 } else { hwire metal1 $y $x1 $x2 }
+        lappend buses [list $net $y $x1 $x2]
+        set y [expr {$y + $line_pitch}]
+    }
+    expr {$y - $line_pitch + 0.16}
+}
+
+proc line {zone net} { dict get $::zones $zone $net }
+
+# row of single-finger units, each {name gate drain source gateside}
+proc unit_row {kind prefix w l pitch y0 units below above} {
+    set n [llength $units]
+    set index [expr {-($n / 2)}]
+    set centres {}
+    foreach unit $units {
+        set x [expr {$index * $pitch - ($l + 0.58) / 2.0}]
+        lappend centres [expr {$index * $pitch}]
+        incr index
+        lassign $unit name gate drain source gateside
+        set dev [fet $kind $prefix$name $x $y0 $w $l 1]
+        set ymid [expr {$y0 + $w / 2.0}]
+        foreach col [dict get $dev cols] net [list $source $drain] {
+            if {[dict exists $::zones $below $net]} { sd_hook $col $ymid [line $below $net] } \
+            else { sd_hook $col $ymid [line $above $net] }
+        }
+        if {$gateside eq "top"} {
+            set nets [dict keys [dict get $::zones $above]]
+            gate_hook $dev top [line $above $gate] [expr {[lindex $nets 0] eq $gate}]
+        } else {
+            set nets [dict keys [dict get $::zones $below]]
+            gate_hook $dev bottom [line $below $gate] [expr {[lindex $nets end] eq $gate}]
+        }
+    }
+    return $centres
+}
+
+# spread counts round robin, shared half first
+proc spread {counts} {
+    set order {}
+    set left $counts
+    while {[tcl::mathop::+ {*}$left] > 0} {
+        for {set k 0} {$k < [llength $left]} {incr k} {
+            if {[lindex $left $k] > 0} {
+                lappend order $k
+                lset left $k [expr {[lindex $left $k] - 1}]
+            }
+        }
+    }
+    return $order
+}
+
+# a narrow top contact, because Magic counts metal4 over the plate as coupling to metal3
+proc mim {name cx cy side cover} {
+    set h [expr {$side / 2.0}]
+    box [q [expr {$cx - $h - 0.93}]]um [q [expr {$cy - $h - 0.2}]]um [q [expr {$cx - $h - 0.93}]]um [q [expr {$cy - $h - 0.2}]]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side ccov $cover
+}
+
+proc label_at {text layer x y} {
+    box [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
+    label $text c $layer
+    port make
+}
+
+set zones {}
+set buses {}
+
+# integrator columns
+set column_width 18.5
+set column_gap 2.0
+set columns_left [expr {-(4 * $column_width + 3 * $column_gap) / 2.0}]
+set feeder_y {0.0 0.72 1.44 2.16}
+set below {vcm 2.88 vdd 3.6 rst_b 4.32 mid 5.04 rst 5.76 vss 6.48}
+set sw_y0 7.6
+set above {vss 12.6 vdd 13.32 vcm 14.04 rst_b 14.76 shift 15.48 tee 16.2 int 16.92}
+set cint_bottom 17.6
+set cyi [expr {$cint_bottom + 0.2 + $cint_side / 2.0}]
+set cyx [expr {$cyi + ($cint_side - $cx_side) / 2.0}]
+set comb_y [expr {$cyi + $cint_side / 2.0 + 0.7}]
+set cap_top [expr {$cyi + $cint_side / 2.0}]
+
+# summing node bus
+set el_bottom [expr {$cap_top + 1.5}]
+set el_nets {vss el4 vss el3 vss el2 vss el1 vss vcm vss}
+set el_y {}
+for {set i 0} {$i < [llength $el_nets]} {incr i} { lappend el_y [expr {$el_bottom + 0.2 + $i * 0.8}] }
+set el_top [expr {[lindex $el_y end] + 0.2}]
+proc el_line {net} {
+    set i [lsearch -exact $::el_nets $net]
+    lindex $::el_y $i
+}
+
+# input row
+set in_y0 [expr {$el_top + 0.7}]
+set in_pitch [expr {2 * ($in_l + 0.29)}]
+set in_count [llength $in_order]
+set drain_x {}
+for {set i 0} {$i < $in_count} {incr i} {
+    set half [lindex $in_order $i]
+    set xc [expr {($i - ($in_count - 1) / 2.0) * $in_pitch}]
+    set dev [fet n XMI${half}_$i [expr {$xc - $in_l - 0.435}] $in_y0 $in_w $in_l 2]
+    lassign [dict get $dev bottom] s1 s2
+    rect metal1 [expr {$xc - 0.2}] $s1 [expr {$xc + 0.2}] $s2
+    rect metal1 [expr {$xc - 0.16}] [expr {$s1 - 0.1}] [expr {$xc + 0.16}] $s2
+    set gate [expr {$half == 0 ? "vcm" : "el$half"}]
+    via via1 $xc [expr {$s1 + 0.06}]
+    vwire metal2 $xc [expr {$s1 + 0.06}] [el_line $gate]
+    via via2 $xc [el_line $gate]
+    if {![dict exists $drain_x $half]} { dict set drain_x $half $xc }
+    dict set in_devs $i $dev
+}
+set in_left [expr {-($in_count / 2.0) * $in_pitch - 0.145}]
+set in_right [expr {-$in_left}]
+set dummy_left [fet n XDUM_in0 [expr {$in_left - ($in_l + 0.29)}] $in_y0 $in_w $in_l 1]
+set dummy_right [fet n XDUM_in1 [expr {$in_right - 0.29}] $in_y0 $in_w $in_l 1]
+set widest [expr {max(int(ceil($tail_units / double($tail_rows))), [tcl::mathop::+ {*}$mirror_units], int(ceil([tcl::mathop::+ {*}$fold_units] / double($fold_rows)))) + 2}]
+set core_left [expr {min($in_left - ($in_l + 0.29) - 0.145, -($widest / 2) * $unit_pitch - $fold_l / 2.0 - 0.5) - 0.5}]
+set core_right [expr {-$core_left}]
+
+# zone A: tail and input drains
+set in_top [expr {[lindex [dict get $dummy_left top] 1]}]
+set y [zone A {tail d0 d1 d2 d3 d4 vss} [expr {$in_top + $gap}] $core_left $core_right {vss p}]
+set ymid [expr {$in_y0 + $in_w / 2.0}]
+for {set i 0} {$i < $in_count} {incr i} {
+    set dev [dict get $in_devs $i]
+    lassign [dict get $dev cols] c0 c1 c2
+    set half [lindex $in_order $i]
+    sd_hook $c1 $ymid [line A d$half]
+    sd_hook $c0 $ymid [line A tail]
+    if {$i == $in_count - 1} { sd_hook $c2 $ymid [line A tail] }
+}
+foreach dev [list $dummy_left $dummy_right] outer {0 1} {
+    sd_hook [lindex [dict get $dev cols] $outer] $ymid [line A tail]
+    gate_hook $dev top [line A tail] 1
+}
+
+# input cascodes
+proc cascode_row {kind prefix w l y0 gate gateside below above source drain places} {
+    foreach {k xs} $places {
+        set dev [fet $kind $prefix$k [expr {$xs - 0.145}] $y0 $w $l 1]
+        set ymid [expr {$y0 + $w / 2.0}]
+        lassign [dict get $dev cols] c0 c1
+        set s [string map [list % $k] $source]
+        set d [string map [list % $k] $drain]
+        if {$d eq "int0"} { set d mir }
+        if {[dict exists $::zones $below $s]} { sd_hook $c0 $ymid [line $below $s] } else { sd_hook $c0 $ymid [line $above $s] }
+        if {[dict exists $::zones $below $d]} { sd_hook $c1 $ymid [line $below $d] } else { sd_hook $c1 $ymid [line $above $d] }
+        if {$gateside eq "top"} { gate_hook $dev top [line $above $gate] 1 } else { gate_hook $dev bottom [line $below $gate] 1 }
+    }
+}
+set xmc_y0 [expr {$y + $gap + 0.39}]
+set y [expr {$xmc_y0 + $cas_w + 0.39 + $gap}]
+set y [zone B {vbc f0 f1 f2 f3 f4 vss vbn} $y $core_left $core_right {vss p}]
+cascode_row n XMC $cas_w $cas_l $xmc_y0 vbc top A B d% f% $drain_x
+
+# tail units
+set per_row [expr {int(ceil($tail_units / double($tail_rows)))}]
+set left $tail_units
+set zone_below B
+for {set r 0} {$r < $tail_rows} {incr r} {
+    set n [expr {min($per_row, $left)}]
+    set left [expr {$left - $n}]
+    set t_y0 [expr {$y + $gap + 0.39}]
+    set y [expr {$t_y0 + $unit_w + 0.39 + $gap}]
+    set zone_above T$r
+    if {$r % 2 == 0} {
+        set side bottom
+        set nets {tail}
+        if {$r == $tail_rows - 1} { lappend nets vss }
+    } else {
+        set side top
+        set nets {vbn vss}
+    }
+    set y [zone $zone_above $nets $y $core_left $core_right {vss p}]
+    set units [list [list d0 vss vss vss $side]]
+    for {set i 0} {$i < $n} {incr i} { lappend units [list $i vbn tail vss $side] }
+    lappend units [list d1 vss vss vss $side]
+    unit_row n XMT$r $unit_w $unit_l $unit_pitch $t_y0 $units $zone_below $zone_above
+    set zone_below $zone_above
+}
+set arrays_bottom $t_y0
+
+# mirror units
+set m_y0 [expr {$y + $gap + 0.39}]
+set y [expr {$m_y0 + $unit_w + 0.39 + $gap}]
+set y [zone E {mir s0 s1 s2 s3 s4} $y $core_left $core_right]
+set units [list {d0 vss vss vss bottom}]
+set i 0
+foreach k [spread $mirror_units] {
+    lappend units [list $i mir s$k vss top]
+    incr i
+}
+lappend units {d1 vss vss vss bottom}
+set centres [unit_row n XMS $unit_w $unit_l $unit_pitch $m_y0 $units $zone_below E]
+set mirror_x {}
+set xmq_x {}
+set i 1
+foreach k [spread $mirror_units] {
+    if {![dict exists $mirror_x $k]} {
+        set c [lindex $centres $i]
+        dict set mirror_x $k [expr {$c + ($unit_l + 0.29) / 2.0}]
+        dict set xmq_x $k $c
+    }
+    incr i
+}
+
+# output cascodes
+set xmr_y0 [expr {$y + $gap + 0.39}]
+set y [expr {$xmr_y0 + $cas_w + 0.39 + $gap}]
+set y [zone F {vbnc mir int1 int2 int3 int4 vbpc} $y $core_left $core_right]
+cascode_row n XMR $cas_w $cas_l $xmr_y0 vbnc top E F s% int% $mirror_x
+set well_bottom [expr {[line F int4] - 0.16}]
+set xmq_y0 [expr {$y + $gap + 0.435}]
+set y [expr {$xmq_y0 + $pcas_w + 0.435 + $gap}]
+set y [zone G {f0 f1 f2 f3 f4 vdd} $y $core_left $core_right {vdd n}]
+cascode_row p XMQ $pcas_w $pcas_l $xmq_y0 vbpc bottom F G f% int% $xmq_x
+
+# folding units
+set order [spread $fold_units]
+set per_row [expr {int(ceil([llength $order] / double($fold_rows)))}]
+set zone_below G
+for {set r 0} {$r < $fold_rows} {incr r} {
+    set p_y0 [expr {$y + $gap + 0.435}]
+    set y [expr {$p_y0 + $fold_w + 0.435 + $gap}]
+    set zone_above P$r
+    if {$r == $fold_rows - 1} { set nets {vbp} } else { set nets {vbp f0 f1 f2 f3 f4 vdd} }
+    set y [zone $zone_above $nets $y $core_left $core_right {vdd n}]
+    set units [list {d0 vdd vdd vdd bottom}]
+    set i 0
+    foreach k [lrange $order [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]] {
+        lappend units [list $i vbp f$k vdd top]
+        incr i
+    }
+    lappend units {d1 vdd vdd vdd bottom}
+    unit_row p XMP$r $fold_w $fold_l $unit_pitch $p_y0 $units $zone_below $zone_above
+    set zone_below $zone_above
+}
+set arrays_top $y
+rect nwell [expr {$core_left - 0.3}] $well_bottom [expr {$core_right + 0.3}] [expr {$y + 0.6}]
+
+# load capacitors over the arrays, bottom plates joined on metal3
+set cl_pitch [expr {$cl_side + 3.86}]
+set cl_y [expr {($arrays_bottom + $arrays_top) / 2.0}]
+set cl_half [expr {$cl_side / 2.0}]
+set straps {}
+for {set k 1} {$k <= 4} {incr k} {
+    set cx [expr {($k - 2.5) * $cl_pitch}]
+    mim XCL$k $cx $cl_y $cl_side $cl_cover
+    set sx [expr {$cx - 0.73}]
+    set sy [expr {$cl_y + $cl_half + 0.2 + ($k == 1 || $k == 4 ? 0.8 : 1.6)}]
+    vwire metal4 $sx [expr {$cl_y + $cl_half - 1.0}] [expr {$sy + 0.2}] 0.4
+    dict set straps int$k [list $sx $sy]
+}
+set sheet_right [expr {1.5 * $cl_pitch + $cl_half + 0.93}]
+rect metal3 [expr {-$sheet_right}] [expr {$cl_y - $cl_half - 0.2}] $sheet_right [expr {$cl_y + $cl_half + 0.2}]
+
+# integrators
+set sw_nets {
+    S2 {n s2_w {el tee} rst}
+    S1 {n s1_w {tee int} rst}
+    S3 {n s3_w {tee vcm} mid}
+    SL {n small_w {shift vss} rst}
+    SH {n small_w {shift vcm} rst_b}
+    IN {n small_w {rst_b vss} rst}
+    IP {p small_w {rst_b vdd} rst}
+}
+set sw_x {S2 1.2 S1 3.0 S3 4.8 SL 6.6 SH 8.4 IN 10.2 IP 12.4}
+set risers {int 14.8 rst_b 15.5 vcm 16.2 vdd 16.9 vss 17.6}
+set cint_x 5.095
+set cx_x [expr {$cint_x + $cint_side / 2.0 + 0.93 + 1.4 + $cx_side / 2.0 + 0.73}]
+set int_columns {}
+for {set k 1} {$k <= 4} {incr k} {
+    set a [expr {$columns_left + ($k - 1) * ($column_width + $column_gap)}]
+    dict set column_left $k $a
+
+    # switches and the start-level inverter
+    foreach {name spec} $sw_nets {
+        lassign $spec kind width nets gate
+        set w [set $width]
+        set xl [expr {$a + [dict get $sw_x $name]}]
+        set dev [fet $kind X${name}_$k [expr {$xl - 0.145}] $sw_y0 $w $switch_l 1 0]
+        set xr [expr {$xl + 0.44}]
+        set top [expr {$sw_y0 + $w}]
+        rect metal1 [expr {$xl - 0.115}] $sw_y0 [expr {$xl + 0.115}] [expr {$top + 0.62}]
+        rect metal1 [expr {$xl - 0.76}] [expr {$top + 0.3}] [expr {$xl + 0.115}] [expr {$top + 0.62}]
+        lassign $nets left_net right_net
+        set yj [expr {$top + 0.46}]
+        via via1 [expr {$xl - 0.6}] $yj
+        if {$left_net eq "el"} {
+            vwire metal2 [expr {$xl - 0.6}] $yj [el_line el$k]
+            via via2 [expr {$xl - 0.6}] [el_line el$k]
+        } else {
+            vwire metal2 [expr {$xl - 0.6}] $yj [dict get $above $left_net]
+            via via1 [expr {$xl - 0.6}] [dict get $above $left_net]
+        }
+        set yr [expr {$sw_y0 + min($w / 2.0, 0.5)}]
+        sd_hook $xr $yr [dict get $above $right_net]
+        set gy [expr {$gate eq "rst_b" ? [dict get $below rst_b] : [dict get $below $gate]}]
+        gate_hook $dev bottom $gy 0
+    }
+
+    # well and tap of the inverter pmos
+    set xp [expr {$a + [dict get $sw_x IP]}]
+    set tx [expr {$xp + 1.45}]
+    rect nwell [expr {$xp - 0.55}] [expr {$sw_y0 - 0.6}] [expr {$tx + 0.55}] [expr {$sw_y0 + $small_w + 1.3}]
+    rect nsubdiff [expr {$tx - 0.3}] [expr {$sw_y0 - 0.09}] [expr {$tx + 0.3}] [expr {$sw_y0 + 0.51}]
+    rect nsubdiffcont [expr {$tx - 0.085}] [expr {$sw_y0 + 0.125}] [expr {$tx + 0.085}] [expr {$sw_y0 + 0.295}]
+    rect locali [expr {$tx - 0.165}] [expr {$sw_y0 + 0.125}] [expr {$tx + 0.165}] [expr {$sw_y0 + 0.295}]
+    rect mcon [expr {$tx - 0.085}] [expr {$sw_y0 + 0.125}] [expr {$tx + 0.085}] [expr {$sw_y0 + 0.295}]
+    sd_hook $tx [expr {$sw_y0 + 0.21}] [dict get $above vdd]
+
+    # local lines and risers
+    set ends [dict create shift [expr {$cx_x + $cx_side / 2.0 + 0.36}] tee [expr {[dict get $sw_x S3] + 0.6}]]
+    foreach {net y} $above {
+        set x1 [expr {$net eq "tee" ? $a + [dict get $sw_x S2] + 0.14 : $a + 2.2}]
+        set x2 [expr {[dict exists $risers $net] ? [dict get $risers $net] + 0.16 : [dict get $ends $net]}]
+        hwire metal1 $y $x1 [expr {$a + $x2}]
+    }
+    hwire metal1 [dict get $below rst_b] [expr {$a + 2.2}] [expr {$a + [dict get $risers rst_b] + 0.16}]
+    foreach {net x} $risers {
+        set x [expr {$a + $x}]
+        set y1 [dict get $above $net]
+        set y2 [expr {$net eq "int" ? [lindex $feeder_y [expr {$k - 1}]] : [dict get $below $net]}]
+        sd_hook $x $y1 $y2
+    }
+
+    # integration and start-level capacitors
+    set cxi [expr {$a + $cint_x}]
+    set cxx [expr {$a + $cx_x}]
+    mim XCI$k $cxi $cyi $cint_side $cint_cover
+    mim XCX$k $cxx $cyx $cx_side $cx_cover
+    set vy [expr {$cint_bottom + 0.3}]
+    via via2 [expr {$cxi + $cint_side / 2.0 + 0.2}] $vy
+    vwire metal2 [expr {$cxi + $cint_side / 2.0 + 0.2}] [dict get $above int] $vy
+    via via1 [expr {$cxi + $cint_side / 2.0 + 0.2}] [dict get $above int]
+    set vy [expr {$cyx - $cx_side / 2.0 + 0.1}]
+    via via2 [expr {$cxx + $cx_side / 2.0 + 0.2}] $vy
+    vwire metal2 [expr {$cxx + $cx_side / 2.0 + 0.2}] [dict get $above shift] $vy
+    via via1 [expr {$cxx + $cx_side / 2.0 + 0.2}] [dict get $above shift]
+
+    # top plates to the summing line
+    set ex [expr {$cxi - 0.73}]
+    via via3 $ex [el_line el$k]
+    vwire metal4 $ex [expr {$cyi + $cint_side / 2.0 - 0.6}] [el_line el$k] 0.4
+    hwire metal4 $comb_y [expr {$ex - 0.2}] [expr {$cxx - 0.53}] 0.4
+    vwire metal4 [expr {$cxx - 0.73}] [expr {$cyx + $cx_side / 2.0 - 0.6}] $comb_y 0.4
+}
+set columns_right [expr {$columns_left + 4 * $column_width + 3 * $column_gap}]
+
+# vss shields between the columns
+for {set k 0} {$k <= 4} {incr k} {
+    set x [expr {$columns_left + $k * ($column_width + $column_gap) - $column_gap / 2.0}]
+    via via1 $x [dict get $below vss]
+    vwire metal2 $x [dict get $below vss] [lindex $el_y 0]
+    via via2 $x [lindex $el_y 0]
+}
+
+# summing lines between vss shields
+set left_trunks {vss vdd tail vbn mir vbp int2 int1}
+set right_trunks {vcm vss f0 f1 f2 f3 f4 int3 int4}
+set i 0
+foreach net $left_trunks { dict set trunk_x L$net [expr {$core_left - 1.0 - $i * $line_pitch}]; incr i }
+set i 0
+foreach net $right_trunks { dict set trunk_x R$net [expr {$core_right + 1.0 + $i * $line_pitch}]; incr i }
+set edge_left [expr {[dict get $trunk_x Lint1] - 1.0}]
+set edge_right [expr {[dict get $trunk_x Rint4] + 1.0}]
+foreach net $el_nets y $el_y {
+    if {$net eq "vss"} {
+        hwire metal3 $y [expr {[dict get $trunk_x Lvss] - 0.2}] [expr {[dict get $trunk_x Rvss] + 0.2}] 0.4
+        dict lappend trunk_points Lvss [list $y via2]
+        dict lappend trunk_points Rvss [list $y via2]
+    } elseif {$net eq "vcm"} {
+        hwire metal3 $y [expr {$core_left + 0.3}] [expr {[dict get $trunk_x Rvcm] + 0.2}] 0.4
+        dict lappend trunk_points Rvcm [list $y via2]
+    } else {
+        hwire metal3 $y [expr {$core_left + 0.3}] [expr {$core_right - 0.3}] 0.4
+    }
+}
+
+# integrator lines to the trunks
+foreach {net y} $below {
+    switch $net {
+        rst - mid { hwire metal1 $y $edge_left [expr {$columns_right + 0.2}] }
+        vss {
+            tap p $y [expr {$columns_left}] [expr {$columns_right}]
+            hwire metal1 $y [expr {[dict get $trunk_x Lvss] - 0.16}] [expr {[dict get $trunk_x Rvss] + 0.16}]
+            dict lappend trunk_points Lvss [list $y via1]
+            dict lappend trunk_points Rvss [list $y via1]
+        }
+        vdd {
+            hwire metal1 $y [expr {[dict get $trunk_x Lvdd] - 0.16}] [expr {$columns_right + 0.2}]
+            dict lappend trunk_points Lvdd [list $y via1]
+        }
+        vcm {
+            hwire metal1 $y [expr {$columns_left - 0.2}] [expr {[dict get $trunk_x Rvcm] + 0.16}]
+            dict lappend trunk_points Rvcm [list $y via1]
+        }
+    }
+}
+for {set k 1} {$k <= 4} {incr k} {
+    set y [lindex $feeder_y [expr {$k - 1}]]
+    set x [expr {[dict get $column_left $k] + [dict get $risers int]}]
+    if {$k <= 2} {
+        hwire metal1 $y [expr {[dict get $trunk_x Lint$k] - 0.16}] [expr {$x + 0.16}]
+        dict lappend trunk_points Lint$k [list $y via1]
+    } else {
+        hwire metal1 $y [expr {$x - 0.16}] [expr {[dict get $trunk_x Rint$k] + 0.16}]
+        dict lappend trunk_points Rint$k [list $y via1]
+    }
+}
+
+# array lines to the trunks
+foreach bus $buses {
+    lassign $bus net y x1 x2
+    foreach side {L R} {
+        if {![dict exists $trunk_x $side$net]} continue
+        set xt [dict get $trunk_x $side$net]
+        if {$side eq "L"} { hwire metal1 $y [expr {$xt - 0.16}] $x1 } else { hwire metal1 $y $x2 [expr {$xt + 0.16}] }
+        dict lappend trunk_points $side$net [list $y via1]
+    }
+}
+
+# load capacitor straps and sheet
+foreach {net strap} $straps {
+    lassign $strap sx sy
+    set side [expr {$net eq "int1" || $net eq "int2" ? "L" : "R"}]
+    set xt [dict get $trunk_x $side$net]
+    set xv [expr {$side eq "L" ? $xt + 0.6 : $xt - 0.6}]
+    hwire metal4 $sy $sx $xv 0.4
+    via via3 $xv $sy
+    hwire metal3 $sy $xt $xv 0.4
+    dict lappend trunk_points $side$net [list $sy via2]
+}
+set xt [dict get $trunk_x Rvss]
+hwire metal3 [expr {$cl_y - $cl_half + 1.0}] $sheet_right [expr {$xt + 0.2}] 1.0
+dict lappend trunk_points Rvss [list [expr {$cl_y - $cl_half + 1.0}] via2]
+
+# trunks
+foreach {key points} $trunk_points {
+    set xt [dict get $trunk_x $key]
+    set ys {}
+    foreach point $points {
+        lassign $point y kind
+        via $kind $xt $y
+        lappend ys $y
+    }
+    vwire metal2 $xt [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# ports
+foreach net {el1 el2 el3 el4 vcm} { label_at $net metal3 [expr {$core_left + 0.5}] [el_line $net] }
+foreach net {rst mid} { label_at $net metal1 [expr {$edge_left + 0.3}] [dict get $below $net] }
+foreach net {vbc vbnc vbpc} {
+    foreach bus $buses {
+        lassign $bus name y x1 x2
+        if {$name eq $net} { label_at $net metal1 [expr {$x1 + 0.3}] $y; break }
+    }
+}
+foreach key {Lvss Lvdd Lvbn Lvbp Lint1 Lint2 Rint3 Rint4} {
+    set xt [dict get $trunk_x $key]
+    set ys {}
+    foreach point [dict get $trunk_points $key] { lappend ys [lindex $point 0] }
+    label_at [string range $key 1 end] metal2 $xt [tcl::mathfunc::max {*}$ys]
+}
+
+select top cell
+gds write tia_core.gds
+quit -noprompt
