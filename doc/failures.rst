@@ -91,7 +91,11 @@ lower the gain of the extracted core by the same amount. The kit's cap_mim_m3_1 
 covers the whole plate with its metal4 contact, and Magic counts metal4 over the metal3
 bottom plate (84 aF/um2 and fringe) although capm lies between them. The capacitors are
 now drawn with a narrow top contact (ccov 10 for Cint and the start-level capacitor,
-ccov 3 for C_L), which leaves 1.20 fF, of which 0.73 fF belongs to the lone Cint cell.
+ccov 3 for C_L), and the metal4 run to the top plates stays 1.3 um clear of the bottom
+plate. That leaves 1.03 fF, of which 0.73 fF belongs to the lone Cint cell. With the
+doubled shared half, `signoff sim signoff/dipico_tia.toml gain --corner tt` gives
+1.900 mV/pA on the extracted core (tia_core listed with its layout) against
+1.950 mV/pA with `--schematic`, so Cint should be sized with this 1.03 fF in mind.
 
 Summing node beside the next channel's lines
 --------------------------------------------
@@ -99,6 +103,18 @@ Summing node beside the next channel's lines
 In the same extraction el2 to el4 each had 0.023 to 0.027 fF to the int net of the
 channel on their left, and about 0.025 fF to its shift line and 0.028 fF to vdd. The
 integrator's local lines ran to the edge of their column, 2.3 um from the next
-channel's summing-node riser. Each line now ends at its own riser, and a vss-tied
-metal2 shield stands in every gap between columns, which brings every such coupling
-to 0.006 fF or less.
+channel's summing-node riser. Each line now ends at its own riser, a vss-tied metal2
+shield stands in every gap between columns, and each summing line spans only its own
+gates and column. Every coupling from an el net to another channel's int net is now
+below 0.0001 fF.
+
+Mirror rows joined through their shared lines
+---------------------------------------------
+
+The first match of the layout drawn for the doubled shared half failed ("nfet_01v8: 43 in
+the layout, 45 in the schematic"), with three mirror drain nets where five were
+expected. With the mirror units in two rows, the drains of the upper row took the
+nearest line of their net below the row, which was the lower row's own s line, so
+risers of different halves landed on one line. Lines that serve only the row below
+them are now kept apart from those of the row above, in the mirror rows and between
+the output cascodes, and both rows reach the other half of the net through its trunk.

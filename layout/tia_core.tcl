@@ -1,22 +1,26 @@
 # device list of ip/tia_ota.spice and ip/tia_int.spice
 set in_w 2.5
 set in_l 4
-set in_order {1 2 0 3 4 4 3 0 2 1}
+set in_order {1 2 0 0 3 4 4 3 0 0 2 1}
 set cas_w 4
 set cas_l 1
-set unit_w 2
-set unit_l 4
-set tail_units 25
-set mirror_units {3 3 3 3 3}
-set tail_rows 2
-set fold_w 3
-set fold_l 4
-set fold_units {8 8 8 8 8}
-set fold_rows 3
+set cas_count {2 1 1 1 1}
 set pcas_w 4
 set pcas_l 1
+set tail_w 2
+set tail_l 4
+set tail_units 36
+set tail_rows 2
+set mirror_w 0.5
+set mirror_l 16
+set mirror_units {4 2 2 2 2}
+set mirror_rows 2
+set fold_w 0.5
+set fold_l 12
+set fold_units {16 8 8 8 8}
+set fold_rows 6
 set cint_side 4.33
-set cl_side 16
+set cl_side 25
 set cx_side 2.6
 set cint_cover 10
 set cx_cover 10
@@ -27,7 +31,6 @@ set s3_w 1
 set small_w 0.42
 set switch_l 0.15
 
-set unit_pitch 5.0
 set line_pitch 0.72
 set gap 0.3
 
@@ -66,7 +69,7 @@ proc tap {kind y x1 x2} {
     hwire metal1 $y $x1 $x2
 }
 
-# kit device with its diffusion corner at x0 y0, returns its terminal geometry
+# kit device by its diffusion corner, with its terminal positions
 proc fet {kind name x0 y0 w l nf {top 1}} {
     if {$kind eq "p"} { set dx 0.18; set dy 0.5; set sg 0.205 } else { set dx 0; set dy 0.44; set sg 0.16 }
     box [q [expr {$x0 - $dx}]]um [q [expr {$y0 - $dy}]]um [q [expr {$x0 - $dx}]]um [q [expr {$y0 - $dy}]]um
@@ -105,12 +108,14 @@ proc gate_hook {dev side ybus adjacent} {
     }
 }
 
-# horizontal lines between two rows, lowest first
-proc zone {name nets ystart x1 x2 {taps {}}} {
+# horizontal lines between two rows, lowest first. A key ending in _ serves only the row
+# below and one ending in ^ only the row above, so that risers from the two rows never meet.
+proc zone {name keys ystart x1 x2 {taps {}}} {
     global zones line_pitch buses
     set y [expr {$ystart + 0.16}]
-    foreach net $nets {
-        dict set zones $name $net $y
+    foreach key $keys {
+        set net [string trimright $key _^]
+        dict set zones $name $key $y
         if {[dict exists $taps $net]} { tap [dict get $taps $net] $y $x1 $x2 } else { hwire metal1 $y $x1 $x2 }
         lappend buses [list $net $y $x1 $x2]
         set y [expr {$y + $line_pitch}]
@@ -118,51 +123,71 @@ proc zone {name nets ystart x1 x2 {taps {}}} {
     expr {$y - $line_pitch + 0.16}
 }
 
-proc line {zone net} { dict get $::zones $zone $net }
+proc line {zone key} { dict get $::zones $zone $key }
+
+proc find {zone net mark} {
+    foreach key [list $net$mark $net] {
+        if {[dict exists $::zones $zone $key]} { return $key }
+    }
+    return ""
+}
+
+# terminal to the line of its net, below the row if there is one
+proc hook_sd {col ymid net below above} {
+    set key [find $below $net ^]
+    if {$key ne ""} { sd_hook $col $ymid [line $below $key]; return }
+    sd_hook $col $ymid [line $above [find $above $net _]]
+}
+
+proc hook_gate {dev net side below above} {
+    if {$side eq "top"} {
+        set key [find $above $net _]
+        gate_hook $dev top [line $above $key] [expr {[lindex [dict keys [dict get $::zones $above]] 0] eq $key}]
+    } else {
+        set key [find $below $net ^]
+        gate_hook $dev bottom [line $below $key] [expr {[lindex [dict keys [dict get $::zones $below]] end] eq $key}]
+    }
+}
 
 # row of single-finger units, each {name gate drain source gateside}
-proc unit_row {kind prefix w l pitch y0 units below above} {
-    set n [llength $units]
-    set index [expr {-($n / 2)}]
+proc unit_row {kind prefix w l y0 units below above} {
+    set pitch [expr {$l + 1.0}]
+    set index [expr {-([llength $units] / 2)}]
     set centres {}
     foreach unit $units {
-        set x [expr {$index * $pitch - ($l + 0.58) / 2.0}]
+        lassign $unit name gate drain source gateside
+        set dev [fet $kind $prefix$name [expr {$index * $pitch - ($l + 0.58) / 2.0}] $y0 $w $l 1]
         lappend centres [expr {$index * $pitch}]
         incr index
-        lassign $unit name gate drain source gateside
-        set dev [fet $kind $prefix$name $x $y0 $w $l 1]
         set ymid [expr {$y0 + $w / 2.0}]
-        foreach col [dict get $dev cols] net [list $source $drain] {
-            if {[dict exists $::zones $below $net]} { sd_hook $col $ymid [line $below $net] } \
-            else { sd_hook $col $ymid [line $above $net] }
-        }
-        if {$gateside eq "top"} {
-            set nets [dict keys [dict get $::zones $above]]
-            gate_hook $dev top [line $above $gate] [expr {[lindex $nets 0] eq $gate}]
-        } else {
-            set nets [dict keys [dict get $::zones $below]]
-            gate_hook $dev bottom [line $below $gate] [expr {[lindex $nets end] eq $gate}]
-        }
+        foreach col [dict get $dev cols] net [list $source $drain] { hook_sd $col $ymid $net $below $above }
+        hook_gate $dev $gate $gateside $below $above
     }
     return $centres
 }
 
-# spread counts round robin, shared half first
+proc row_half {count w l} {
+    expr {(($count + 2) / 2) * ($l + 1.0) + $l / 2.0 + 0.29}
+}
+
+# units of the five halves spread by weight, mirrored when every count is even
 proc spread {counts} {
-    set order {}
-    set left $counts
-    while {[tcl::mathop::+ {*}$left] > 0} {
-        for {set k 0} {$k < [llength $left]} {incr k} {
-            if {[lindex $left $k] > 0} {
-                lappend order $k
-                lset left $k [expr {[lindex $left $k] - 1}]
-            }
-        }
+    set even 1
+    foreach count $counts { if {$count % 2} { set even 0 } }
+    set slots {}
+    set k 0
+    foreach count $counts {
+        set n [expr {$even ? $count / 2 : $count}]
+        for {set i 0} {$i < $n} {incr i} { lappend slots [list [expr {($i + 0.5) / $n}] $k] }
+        incr k
     }
+    set order [lmap slot [lsort -real -index 0 $slots] {lindex $slot 1}]
+    if {$even} { set order [concat $order [lreverse $order]] }
     return $order
 }
 
-# a narrow top contact, because Magic counts metal4 over the plate as coupling to metal3
+# The top contact is drawn narrow, because Magic counts the metal4 over the plate as
+# coupling to the bottom plate and adds it to Cint.
 proc mim {name cx cy side cover} {
     set h [expr {$side / 2.0}]
     box [q [expr {$cx - $h - 0.93}]]um [q [expr {$cy - $h - 0.2}]]um [q [expr {$cx - $h - 0.93}]]um [q [expr {$cy - $h - 0.2}]]um
@@ -181,6 +206,7 @@ set buses {}
 # integrator columns
 set column_width 18.5
 set column_gap 2.0
+set column_order {1 2 4 3}
 set columns_left [expr {-(4 * $column_width + 3 * $column_gap) / 2.0}]
 set feeder_y {0.0 0.72 1.44 2.16}
 set below {vcm 2.88 vdd 3.6 rst_b 4.32 mid 5.04 rst 5.76 vss 6.48}
@@ -189,14 +215,14 @@ set above {vss 12.6 vdd 13.32 vcm 14.04 rst_b 14.76 shift 15.48 tee 16.2 int 16.
 set cint_bottom 17.6
 set cyi [expr {$cint_bottom + 0.2 + $cint_side / 2.0}]
 set cyx [expr {$cyi + ($cint_side - $cx_side) / 2.0}]
-set comb_y [expr {$cyi + $cint_side / 2.0 + 0.7}]
+set comb_y [expr {$cyi + $cint_side / 2.0 + 1.45}]
 set cap_top [expr {$cyi + $cint_side / 2.0}]
 
 # summing node bus
 set el_bottom [expr {$cap_top + 1.5}]
 set el_nets {vss el4 vss el3 vss el2 vss el1 vss vcm vss}
 set el_y {}
-for {set i 0} {$i < [llength $el_nets]} {incr i} { lappend el_y [expr {$el_bottom + 0.2 + $i * 0.8}] }
+for {set i 0} {$i < [llength $el_nets]} {incr i} { lappend el_y [expr {$el_bottom + 0.2 + $i * 1.0}] }
 set el_top [expr {[lindex $el_y end] + 0.2}]
 proc el_line {net} {
     set i [lsearch -exact $::el_nets $net]
@@ -219,18 +245,22 @@ for {set i 0} {$i < $in_count} {incr i} {
     via via1 $xc [expr {$s1 + 0.06}]
     vwire metal2 $xc [expr {$s1 + 0.06}] [el_line $gate]
     via via2 $xc [el_line $gate]
-    if {![dict exists $drain_x $half]} { dict set drain_x $half $xc }
+    dict lappend el_span $gate $xc
+    dict lappend drain_x $half $xc
     dict set in_devs $i $dev
 }
 set in_left [expr {-($in_count / 2.0) * $in_pitch - 0.145}]
 set in_right [expr {-$in_left}]
 set dummy_left [fet n XDUM_in0 [expr {$in_left - ($in_l + 0.29)}] $in_y0 $in_w $in_l 1]
 set dummy_right [fet n XDUM_in1 [expr {$in_right - 0.29}] $in_y0 $in_w $in_l 1]
-set widest [expr {max(int(ceil($tail_units / double($tail_rows))), [tcl::mathop::+ {*}$mirror_units], int(ceil([tcl::mathop::+ {*}$fold_units] / double($fold_rows)))) + 2}]
-set core_left [expr {min($in_left - ($in_l + 0.29) - 0.145, -($widest / 2) * $unit_pitch - $fold_l / 2.0 - 0.5) - 0.5}]
-set core_right [expr {-$core_left}]
+set fold_per_row [expr {int(ceil([tcl::mathop::+ {*}$fold_units] / double($fold_rows)))}]
+set mirror_per_row [expr {int(ceil([tcl::mathop::+ {*}$mirror_units] / double($mirror_rows)))}]
+set tail_per_row [expr {int(ceil($tail_units / double($tail_rows)))}]
+set core_right [expr {0.5 + max($in_right + $in_l + 0.29, \
+    [row_half $tail_per_row $tail_w $tail_l], [row_half $mirror_per_row $mirror_w $mirror_l], [row_half $fold_per_row $fold_w $fold_l])}]
+set core_left [expr {-$core_right}]
 
-# zone A: tail and input drains
+# input drains and tail
 set in_top [expr {[lindex [dict get $dummy_left top] 1]}]
 set y [zone A {tail d0 d1 d2 d3 d4 vss} [expr {$in_top + $gap}] $core_left $core_right {vss p}]
 set ymid [expr {$in_y0 + $in_w / 2.0}]
@@ -247,106 +277,101 @@ foreach dev [list $dummy_left $dummy_right] outer {0 1} {
     gate_hook $dev top [line A tail] 1
 }
 
-# input cascodes
+# cascodes, each {name half x of its source column}
 proc cascode_row {kind prefix w l y0 gate gateside below above source drain places} {
-    foreach {k xs} $places {
-        set dev [fet $kind $prefix$k [expr {$xs - 0.145}] $y0 $w $l 1]
+    foreach place $places {
+        lassign $place name k xs
+        set dev [fet $kind $prefix$name [expr {$xs - 0.145}] $y0 $w $l 1]
         set ymid [expr {$y0 + $w / 2.0}]
         lassign [dict get $dev cols] c0 c1
-        set s [string map [list % $k] $source]
-        set d [string map [list % $k] $drain]
-        if {$d eq "int0"} { set d mir }
-        if {[dict exists $::zones $below $s]} { sd_hook $c0 $ymid [line $below $s] } else { sd_hook $c0 $ymid [line $above $s] }
-        if {[dict exists $::zones $below $d]} { sd_hook $c1 $ymid [line $below $d] } else { sd_hook $c1 $ymid [line $above $d] }
-        if {$gateside eq "top"} { gate_hook $dev top [line $above $gate] 1 } else { gate_hook $dev bottom [line $below $gate] 1 }
+        set d [expr {$drain eq "int" && $k == 0 ? "mir" : "$drain$k"}]
+        hook_sd $c0 $ymid $source$k $below $above
+        hook_sd $c1 $ymid $d $below $above
+        hook_gate $dev $gate $gateside $below $above
     }
 }
+
+proc places {positions} {
+    set places {}
+    for {set k 0} {$k < 5} {incr k} {
+        for {set j 0} {$j < [lindex $::cas_count $k]} {incr j} {
+            lappend places [list $k$j $k [lindex [dict get $positions $k] $j]]
+        }
+    }
+    return $places
+}
+
 set xmc_y0 [expr {$y + $gap + 0.39}]
 set y [expr {$xmc_y0 + $cas_w + 0.39 + $gap}]
 set y [zone B {vbc f0 f1 f2 f3 f4 vss vbn} $y $core_left $core_right {vss p}]
-cascode_row n XMC $cas_w $cas_l $xmc_y0 vbc top A B d% f% $drain_x
+cascode_row n XMC $cas_w $cas_l $xmc_y0 vbc top A B d f [places $drain_x]
 
 # tail units
-set per_row [expr {int(ceil($tail_units / double($tail_rows)))}]
 set left $tail_units
 set zone_below B
 for {set r 0} {$r < $tail_rows} {incr r} {
-    set n [expr {min($per_row, $left)}]
+    set n [expr {min($tail_per_row, $left)}]
     set left [expr {$left - $n}]
     set t_y0 [expr {$y + $gap + 0.39}]
-    set y [expr {$t_y0 + $unit_w + 0.39 + $gap}]
-    set zone_above T$r
-    if {$r % 2 == 0} {
-        set side bottom
-        set nets {tail}
-        if {$r == $tail_rows - 1} { lappend nets vss }
-    } else {
-        set side top
-        set nets {vbn vss}
-    }
-    set y [zone $zone_above $nets $y $core_left $core_right {vss p}]
+    set y [expr {$t_y0 + $tail_w + 0.39 + $gap}]
+    set side [expr {$r % 2 ? "top" : "bottom"}]
+    set keys [expr {$r % 2 ? {vbn vss} : {tail}}]
+    if {$r == $tail_rows - 1} { lappend keys vss^ }
+    set y [zone T$r $keys $y $core_left $core_right {vss p}]
     set units [list [list d0 vss vss vss $side]]
     for {set i 0} {$i < $n} {incr i} { lappend units [list $i vbn tail vss $side] }
     lappend units [list d1 vss vss vss $side]
-    unit_row n XMT$r $unit_w $unit_l $unit_pitch $t_y0 $units $zone_below $zone_above
-    set zone_below $zone_above
+    unit_row n XMT$r $tail_w $tail_l $t_y0 $units $zone_below T$r
+    set zone_below T$r
 }
 set arrays_bottom $t_y0
 
 # mirror units
-set m_y0 [expr {$y + $gap + 0.39}]
-set y [expr {$m_y0 + $unit_w + 0.39 + $gap}]
-set y [zone E {mir s0 s1 s2 s3 s4} $y $core_left $core_right]
-set units [list {d0 vss vss vss bottom}]
-set i 0
-foreach k [spread $mirror_units] {
-    lappend units [list $i mir s$k vss top]
-    incr i
-}
-lappend units {d1 vss vss vss bottom}
-set centres [unit_row n XMS $unit_w $unit_l $unit_pitch $m_y0 $units $zone_below E]
-set mirror_x {}
-set xmq_x {}
-set i 1
-foreach k [spread $mirror_units] {
-    if {![dict exists $mirror_x $k]} {
-        set c [lindex $centres $i]
-        dict set mirror_x $k [expr {$c + ($unit_l + 0.29) / 2.0}]
-        dict set xmq_x $k $c
-    }
-    incr i
+set order [spread $mirror_units]
+for {set r 0} {$r < $mirror_rows} {incr r} {
+    set m_y0 [expr {$y + $gap + 0.39}]
+    set y [expr {$m_y0 + $mirror_w + 0.39 + $gap}]
+    set keys [expr {$r < $mirror_rows - 1 ? {mir_ s0_ s1_ s2_ s3_ s4_ vss^} : {mir_ s0 s1 s2 s3 s4}}]
+    set y [zone M$r $keys $y $core_left $core_right {vss p}]
+    set units [list {d0 vss vss vss bottom}]
+    set halves [lrange $order [expr {$r * $mirror_per_row}] [expr {($r + 1) * $mirror_per_row - 1}]]
+    set i 0
+    foreach k $halves { lappend units [list $i mir s$k vss top]; incr i }
+    lappend units {d1 vss vss vss bottom}
+    set centres [unit_row n XMS$r $mirror_w $mirror_l $m_y0 $units $zone_below M$r]
+    set zone_below M$r
 }
 
-# output cascodes
+# output cascodes on mirror units of their own half
+set mirror_x {}
+foreach k $halves c [lrange $centres 1 end-1] { dict lappend mirror_x $k [expr {$c + ($mirror_l + 0.29) / 2.0}] }
 set xmr_y0 [expr {$y + $gap + 0.39}]
 set y [expr {$xmr_y0 + $cas_w + 0.39 + $gap}]
-set y [zone F {vbnc mir int1 int2 int3 int4 vbpc} $y $core_left $core_right]
-cascode_row n XMR $cas_w $cas_l $xmr_y0 vbnc top E F s% int% $mirror_x
-set well_bottom [expr {[line F int4] - 0.16}]
+set y [zone F {vbnc mir_ int1_ int2_ int3_ int4_ mir^ int1^ int2^ int3^ int4^ vbpc} $y $core_left $core_right]
+cascode_row n XMR $cas_w $cas_l $xmr_y0 vbnc top $zone_below F s int [places $mirror_x]
+set well_bottom [expr {[line F mir^] - 0.5}]
 set xmq_y0 [expr {$y + $gap + 0.435}]
 set y [expr {$xmq_y0 + $pcas_w + 0.435 + $gap}]
-set y [zone G {f0 f1 f2 f3 f4 vdd} $y $core_left $core_right {vdd n}]
-cascode_row p XMQ $pcas_w $pcas_l $xmq_y0 vbpc bottom F G f% int% $xmq_x
+set y [zone G {f0_ f1_ f2_ f3_ f4_ f0^ f1^ f2^ f3^ f4^ vdd^} $y $core_left $core_right {vdd n}]
+cascode_row p XMQ $pcas_w $pcas_l $xmq_y0 vbpc bottom F G f int [places $mirror_x]
 
 # folding units
 set order [spread $fold_units]
-set per_row [expr {int(ceil([llength $order] / double($fold_rows)))}]
 set zone_below G
 for {set r 0} {$r < $fold_rows} {incr r} {
     set p_y0 [expr {$y + $gap + 0.435}]
     set y [expr {$p_y0 + $fold_w + 0.435 + $gap}]
-    set zone_above P$r
-    if {$r == $fold_rows - 1} { set nets {vbp} } else { set nets {vbp f0 f1 f2 f3 f4 vdd} }
-    set y [zone $zone_above $nets $y $core_left $core_right {vdd n}]
+    set keys [expr {$r == $fold_rows - 1 ? {vbp} : {vbp f0 f1 f2 f3 f4 vdd}}]
+    set y [zone P$r $keys $y $core_left $core_right {vdd n}]
     set units [list {d0 vdd vdd vdd bottom}]
     set i 0
-    foreach k [lrange $order [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]] {
+    foreach k [lrange $order [expr {$r * $fold_per_row}] [expr {($r + 1) * $fold_per_row - 1}]] {
         lappend units [list $i vbp f$k vdd top]
         incr i
     }
     lappend units {d1 vdd vdd vdd bottom}
-    unit_row p XMP$r $fold_w $fold_l $unit_pitch $p_y0 $units $zone_below $zone_above
-    set zone_below $zone_above
+    unit_row p XMP$r $fold_w $fold_l $p_y0 $units $zone_below P$r
+    set zone_below P$r
 }
 set arrays_top $y
 rect nwell [expr {$core_left - 0.3}] $well_bottom [expr {$core_right + 0.3}] [expr {$y + 0.6}]
@@ -379,11 +404,10 @@ set sw_nets {
 }
 set sw_x {S2 1.2 S1 3.0 S3 4.8 SL 6.6 SH 8.4 IN 10.2 IP 12.4}
 set risers {int 14.8 rst_b 15.5 vcm 16.2 vdd 16.9 vss 17.6}
-set cint_x 5.095
+set cint_x 6.095
 set cx_x [expr {$cint_x + $cint_side / 2.0 + 0.93 + 1.4 + $cx_side / 2.0 + 0.73}]
-set int_columns {}
 for {set k 1} {$k <= 4} {incr k} {
-    set a [expr {$columns_left + ($k - 1) * ($column_width + $column_gap)}]
+    set a [expr {$columns_left + [lsearch $column_order $k] * ($column_width + $column_gap)}]
     dict set column_left $k $a
 
     # switches and the start-level inverter
@@ -402,14 +426,14 @@ for {set k 1} {$k <= 4} {incr k} {
         if {$left_net eq "el"} {
             vwire metal2 [expr {$xl - 0.6}] $yj [el_line el$k]
             via via2 [expr {$xl - 0.6}] [el_line el$k]
+            dict lappend el_span el$k [expr {$xl - 0.6}]
         } else {
             vwire metal2 [expr {$xl - 0.6}] $yj [dict get $above $left_net]
             via via1 [expr {$xl - 0.6}] [dict get $above $left_net]
         }
         set yr [expr {$sw_y0 + min($w / 2.0, 0.5)}]
         sd_hook $xr $yr [dict get $above $right_net]
-        set gy [expr {$gate eq "rst_b" ? [dict get $below rst_b] : [dict get $below $gate]}]
-        gate_hook $dev bottom $gy 0
+        gate_hook $dev bottom [dict get $below $gate] 0
     }
 
     # well and tap of the inverter pmos
@@ -454,9 +478,10 @@ for {set k 1} {$k <= 4} {incr k} {
     # top plates to the summing line
     set ex [expr {$cxi - 0.73}]
     via via3 $ex [el_line el$k]
-    vwire metal4 $ex [expr {$cyi + $cint_side / 2.0 - 0.6}] [el_line el$k] 0.4
+    dict lappend el_span el$k $ex
+    vwire metal4 $ex [expr {$cyi + $cint_side / 2.0 - 0.35}] [el_line el$k] 0.4
     hwire metal4 $comb_y [expr {$ex - 0.2}] [expr {$cxx - 0.53}] 0.4
-    vwire metal4 [expr {$cxx - 0.73}] [expr {$cyx + $cx_side / 2.0 - 0.6}] $comb_y 0.4
+    vwire metal4 [expr {$cxx - 0.73}] [expr {$cyx + $cx_side / 2.0 - 0.35}] $comb_y 0.4
 }
 set columns_right [expr {$columns_left + 4 * $column_width + 3 * $column_gap}]
 
@@ -470,7 +495,7 @@ for {set k 0} {$k <= 4} {incr k} {
 
 # summing lines between vss shields
 set left_trunks {vss vdd tail vbn mir vbp int2 int1}
-set right_trunks {vcm vss f0 f1 f2 f3 f4 int3 int4}
+set right_trunks {vcm vss f0 f1 f2 f3 f4 s0 s1 s2 s3 s4 int3 int4}
 set i 0
 foreach net $left_trunks { dict set trunk_x L$net [expr {$core_left - 1.0 - $i * $line_pitch}]; incr i }
 set i 0
@@ -483,10 +508,11 @@ foreach net $el_nets y $el_y {
         dict lappend trunk_points Lvss [list $y via2]
         dict lappend trunk_points Rvss [list $y via2]
     } elseif {$net eq "vcm"} {
-        hwire metal3 $y [expr {$core_left + 0.3}] [expr {[dict get $trunk_x Rvcm] + 0.2}] 0.4
+        hwire metal3 $y [expr {[tcl::mathfunc::min {*}[dict get $el_span vcm]] - 0.5}] [expr {[dict get $trunk_x Rvcm] + 0.2}] 0.4
         dict lappend trunk_points Rvcm [list $y via2]
     } else {
-        hwire metal3 $y [expr {$core_left + 0.3}] [expr {$core_right - 0.3}] 0.4
+        set xs [dict get $el_span $net]
+        hwire metal3 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] 0.4
     }
 }
 
@@ -561,7 +587,7 @@ foreach {key points} $trunk_points {
 }
 
 # ports
-foreach net {el1 el2 el3 el4 vcm} { label_at $net metal3 [expr {$core_left + 0.5}] [el_line $net] }
+foreach net {el1 el2 el3 el4 vcm} { label_at $net metal3 [expr {[tcl::mathfunc::min {*}[dict get $el_span $net]] - 0.3}] [el_line $net] }
 foreach net {rst mid} { label_at $net metal1 [expr {$edge_left + 0.3}] [dict get $below $net] }
 foreach net {vbc vbnc vbpc} {
     foreach bus $buses {
