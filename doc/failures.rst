@@ -118,3 +118,32 @@ nearest line of their net below the row, which was the lower row's own s line, s
 risers of different halves landed on one line. Lines that serve only the row below
 them are now kept apart from those of the row above, in the mirror rows and between
 the output cascodes, and both rows reach the other half of the net through its trunk.
+
+Outputs coupled through the array lines
+---------------------------------------
+
+The first extraction of the core with the doubled shared half put 37 fF between int1
+and int2, 38 fF between int3 and int4, 21 fF between int2 and int3, 22 fF from int1 to
+the mirror gate line and 4.5 fF from int4 to vcm. The crosstalk bench on the extracted
+core (`signoff sim signoff/dipico_tia.toml crosstalk`, tia_core listed with its layout)
+gave 0.511% at slow, over the 0.5% limit, against 0.460% with `--schematic`. The four
+int lines of the output-cascode zone ran side by side across the whole core, the
+load-capacitor straps ran bare above the array lines, and the top feeder ran beside
+the vcm line. The vss shields planned between the int lines were at first left
+undrawn inside the core, because only the trunk extensions of full-width lines were
+painted.
+
+The int lines now alternate with vss shields at a 1.0 um pitch and span only their
+hooks, the mirror row under the output cascodes holds halves 1 to 4 from left to
+right so that each int line takes the short way to its trunk, the metal3 sheet under
+C_L also runs under the straps, and vss lines separate the feeders, the vcm line and
+the int trunks. The summing lines moved to a 1.4 um pitch. The largest int-to-int
+coupling is now 3.0 fF, int to the mirror gate line 1.2 fF and int to vcm 0.29 fF, and
+the same bench gives 0.420% at slow (schematic 0.460%) and 0.408% at tt (schematic
+0.241%).
+
+At tt the worst pair is channel 3 in channel 4's frames, and it moves with the slow
+settling of the bias lines after power-up rather than with coupling. In a scratch copy
+of the bench that waits three more frames before the first step, the extracted core
+gives 0.322% (channel 1 in channel 2's frames) and the schematic 0.252%. What remains
+is the frame-to-frame memory of R14, which the extra load on int and el lengthens.

@@ -86,6 +86,7 @@ proc fet {kind name x0 y0 w l nf {top 1}} {
 
 # drain or source column to a horizontal line
 proc sd_hook {x y ybus} {
+    dict lappend ::hooks [q $ybus] $x
     via via1 $x $y
     vwire metal2 $x $y $ybus
     via via1 $x $ybus
@@ -97,6 +98,7 @@ proc gate_hook {dev side ybus adjacent} {
     set half [dict get $dev half]
     foreach x [dict get $dev fingers] {
         if {$adjacent} {
+            dict lappend ::hooks [q $ybus] [expr {$x - $half}] [expr {$x + $half}]
             if {$side eq "top"} { rect metal1 [expr {$x - $half}] $s1 [expr {$x + $half}] [expr {$ybus + 0.16}] } \
             else { rect metal1 [expr {$x - $half}] [expr {$ybus - 0.16}] [expr {$x + $half}] $s2 }
             continue
@@ -109,18 +111,22 @@ proc gate_hook {dev side ybus adjacent} {
 }
 
 # horizontal lines between two rows, lowest first. A key ending in _ serves only the row
-# below and one ending in ^ only the row above, so that risers from the two rows never meet.
-proc zone {name keys ystart x1 x2 {taps {}}} {
+# below and one ending in ^ only the row above, so that risers from the two rows never
+# meet. A key with a colon is a vss shield. Taps and shields span the row, other lines
+# only their hooks.
+proc zone {name keys ystart x1 x2 {taps {}} {pitch 0}} {
     global zones line_pitch buses
+    if {$pitch == 0} { set pitch $line_pitch }
     set y [expr {$ystart + 0.16}]
     foreach key $keys {
-        set net [string trimright $key _^]
+        set net [regsub {[_^:].*$} $key ""]
         dict set zones $name $key $y
-        if {[dict exists $taps $net]} { tap [dict get $taps $net] $y $x1 $x2 } else { hwire metal1 $y $x1 $x2 }
-        lappend buses [list $net $y $x1 $x2]
-        set y [expr {$y + $line_pitch}]
+        set full [expr {[dict exists $taps $net] || [string match *:* $key]}]
+        if {[dict exists $taps $net]} { tap [dict get $taps $net] $y $x1 $x2 }
+        lappend buses [list $net $y $x1 $x2 $full]
+        set y [expr {$y + $pitch}]
     }
-    expr {$y - $line_pitch + 0.16}
+    expr {$y - $pitch + 0.16}
 }
 
 proc line {zone key} { dict get $::zones $zone $key }
@@ -208,11 +214,12 @@ set column_width 18.5
 set column_gap 2.0
 set column_order {1 2 4 3}
 set columns_left [expr {-(4 * $column_width + 3 * $column_gap) / 2.0}]
-set feeder_y {0.0 0.72 1.44 2.16}
-set below {vcm 2.88 vdd 3.6 rst_b 4.32 mid 5.04 rst 5.76 vss 6.48}
-set sw_y0 7.6
-set above {vss 12.6 vdd 13.32 vcm 14.04 rst_b 14.76 shift 15.48 tee 16.2 int 16.92}
-set cint_bottom 17.6
+set feeder_y {0.0 1.44 2.88 4.32}
+set feeder_shields {0.72 2.16 3.6 5.04}
+set below {vcm 5.76 vdd 6.48 rst_b 7.2 mid 7.92 rst 8.64 vss 9.36}
+set sw_y0 10.48
+set above {vss 15.48 vdd 16.2 vcm 16.92 rst_b 17.64 shift 18.36 tee 19.08 int 19.8}
+set cint_bottom 20.48
 set cyi [expr {$cint_bottom + 0.2 + $cint_side / 2.0}]
 set cyx [expr {$cyi + ($cint_side - $cx_side) / 2.0}]
 set comb_y [expr {$cyi + $cint_side / 2.0 + 1.45}]
@@ -222,7 +229,7 @@ set cap_top [expr {$cyi + $cint_side / 2.0}]
 set el_bottom [expr {$cap_top + 1.5}]
 set el_nets {vss el4 vss el3 vss el2 vss el1 vss vcm vss}
 set el_y {}
-for {set i 0} {$i < [llength $el_nets]} {incr i} { lappend el_y [expr {$el_bottom + 0.2 + $i * 1.0}] }
+for {set i 0} {$i < [llength $el_nets]} {incr i} { lappend el_y [expr {$el_bottom + 0.2 + $i * 1.4}] }
 set el_top [expr {[lindex $el_y end] + 0.2}]
 proc el_line {net} {
     set i [lsearch -exact $::el_nets $net]
@@ -327,7 +334,9 @@ for {set r 0} {$r < $tail_rows} {incr r} {
 set arrays_bottom $t_y0
 
 # mirror units
+# the row that carries the output cascodes has halves 1 to 4 from left to right
 set order [spread $mirror_units]
+set order [concat [lrange $order [expr {[llength $order] / 2}] end] [lrange $order 0 [expr {[llength $order] / 2 - 1}]]]
 for {set r 0} {$r < $mirror_rows} {incr r} {
     set m_y0 [expr {$y + $gap + 0.39}]
     set y [expr {$m_y0 + $mirror_w + 0.39 + $gap}]
@@ -347,7 +356,7 @@ set mirror_x {}
 foreach k $halves c [lrange $centres 1 end-1] { dict lappend mirror_x $k [expr {$c + ($mirror_l + 0.29) / 2.0}] }
 set xmr_y0 [expr {$y + $gap + 0.39}]
 set y [expr {$xmr_y0 + $cas_w + 0.39 + $gap}]
-set y [zone F {vbnc mir_ int1_ int2_ int3_ int4_ mir^ int1^ int2^ int3^ int4^ vbpc} $y $core_left $core_right]
+set y [zone F {vbnc mir_ vss:1 int1_ vss:2 int2_ vss:3 int3_ vss:4 int4_ vss:5 mir^ vss:6 int1^ vss:7 int2^ vss:8 int3^ vss:9 int4^ vss:10 vbpc} $y $core_left $core_right {} 1.0]
 cascode_row n XMR $cas_w $cas_l $xmr_y0 vbnc top $zone_below F s int [places $mirror_x]
 set well_bottom [expr {[line F mir^] - 0.5}]
 set xmq_y0 [expr {$y + $gap + 0.435}]
@@ -385,12 +394,13 @@ for {set k 1} {$k <= 4} {incr k} {
     set cx [expr {($k - 2.5) * $cl_pitch}]
     mim XCL$k $cx $cl_y $cl_side $cl_cover
     set sx [expr {$cx - 0.73}]
-    set sy [expr {$cl_y + $cl_half + 0.2 + ($k == 1 || $k == 4 ? 0.8 : 1.6)}]
+    set sy [expr {$cl_y + $cl_half + 0.2 + ($k == 1 || $k == 4 ? 0.8 : 3.0)}]
     vwire metal4 $sx [expr {$cl_y + $cl_half - 1.0}] [expr {$sy + 0.2}] 0.4
     dict set straps int$k [list $sx $sy]
 }
-set sheet_right [expr {1.5 * $cl_pitch + $cl_half + 0.93}]
-rect metal3 [expr {-$sheet_right}] [expr {$cl_y - $cl_half - 0.2}] $sheet_right [expr {$cl_y + $cl_half + 0.2}]
+# the sheet reaches over the straps, so that no int strap runs bare above the array lines
+set sheet_right [expr {$core_right + 0.3}]
+rect metal3 [expr {-$sheet_right}] [expr {$cl_y - $cl_half - 0.2}] $sheet_right [expr {$cl_y + $cl_half + 3.8}]
 
 # integrators
 set sw_nets {
@@ -494,8 +504,8 @@ for {set k 0} {$k <= 4} {incr k} {
 }
 
 # summing lines between vss shields
-set left_trunks {vss vdd tail vbn mir vbp int2 int1}
-set right_trunks {vcm vss f0 f1 f2 f3 f4 s0 s1 s2 s3 s4 int3 int4}
+set left_trunks {vss vdd tail vbn mir vbp int2 shield int1}
+set right_trunks {vcm vss f0 f1 f2 f3 f4 s0 s1 s2 s3 s4 int3 shield int4}
 set i 0
 foreach net $left_trunks { dict set trunk_x L$net [expr {$core_left - 1.0 - $i * $line_pitch}]; incr i }
 set i 0
@@ -536,6 +546,11 @@ foreach {net y} $below {
         }
     }
 }
+foreach y $feeder_shields {
+    hwire metal1 $y [expr {[dict get $trunk_x Lvss] - 0.16}] [expr {[dict get $trunk_x Rvss] + 0.16}]
+    dict lappend trunk_points Lvss [list $y via1]
+    dict lappend trunk_points Rvss [list $y via1]
+}
 for {set k 1} {$k <= 4} {incr k} {
     set y [lindex $feeder_y [expr {$k - 1}]]
     set x [expr {[dict get $column_left $k] + [dict get $risers int]}]
@@ -549,8 +564,16 @@ for {set k 1} {$k <= 4} {incr k} {
 }
 
 # array lines to the trunks
+set trimmed {}
 foreach bus $buses {
-    lassign $bus net y x1 x2
+    lassign $bus net y x1 x2 full
+    if {!$full} {
+        set xs [dict get $hooks [q $y]]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    }
+    hwire metal1 $y $x1 $x2
+    lappend trimmed [list $net $y $x1 $x2]
     foreach side {L R} {
         if {![dict exists $trunk_x $side$net]} continue
         set xt [dict get $trunk_x $side$net]
@@ -586,11 +609,24 @@ foreach {key points} $trunk_points {
     vwire metal2 $xt [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
 }
 
+# vss shields between the output trunks
+set top [dict get $below vss]
+foreach key {Lint1 Lint2 Rint3 Rint4} {
+    foreach point [dict get $trunk_points $key] { set top [expr {max($top, [lindex $point 0])}] }
+}
+foreach side {L R} {
+    set xt [dict get $trunk_x ${side}shield]
+    set xv [dict get $trunk_x ${side}vss]
+    hwire metal1 [dict get $below vss] [expr {min($xt, $xv) - 0.16}] [expr {max($xt, $xv) + 0.16}]
+    via via1 $xt [dict get $below vss]
+    vwire metal2 $xt [dict get $below vss] $top
+}
+
 # ports
 foreach net {el1 el2 el3 el4 vcm} { label_at $net metal3 [expr {[tcl::mathfunc::min {*}[dict get $el_span $net]] - 0.3}] [el_line $net] }
 foreach net {rst mid} { label_at $net metal1 [expr {$edge_left + 0.3}] [dict get $below $net] }
 foreach net {vbc vbnc vbpc} {
-    foreach bus $buses {
+    foreach bus $trimmed {
         lassign $bus name y x1 x2
         if {$name eq $net} { label_at $net metal1 [expr {$x1 + 0.3}] $y; break }
     }
