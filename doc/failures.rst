@@ -93,9 +93,10 @@ bottom plate (84 aF/um2 and fringe) although capm lies between them. The capacit
 now drawn with a narrow top contact (ccov 10 for Cint and the start-level capacitor,
 ccov 3 for C_L), and the metal4 run to the top plates stays 1.3 um clear of the bottom
 plate. That leaves 1.03 fF, of which 0.73 fF belongs to the lone Cint cell. With the
-doubled shared half, `signoff sim signoff/dipico_tia.toml gain --corner tt` gives
-1.900 mV/pA on the extracted core (tia_core listed with its layout) against
-1.950 mV/pA with `--schematic`, so Cint should be sized with this 1.03 fF in mind.
+faster loop's device list (54 tail units, 11 folding units a half),
+`signoff sim signoff/dipico_tia.toml gain --corner tt` gives 1.902 mV/pA on the
+extracted core (tia_core listed with its layout) against 1.951 mV/pA with
+`--schematic`, so Cint should be sized with this 1.03 fF in mind.
 
 Summing node beside the next channel's lines
 --------------------------------------------
@@ -147,3 +148,5 @@ settling of the bias lines after power-up rather than with coupling. In a scratc
 of the bench that waits three more frames before the first step, the extracted core
 gives 0.322% (channel 1 in channel 2's frames) and the schematic 0.252%. What remains
 is the frame-to-frame memory of R14, which the extra load on int and el lengthens.
+With the faster loop's device list the extracted core gives 0.105% at tt and 0.250%
+at slow in the same bench.

@@ -9,7 +9,7 @@ set pcas_w 4
 set pcas_l 1
 set tail_w 2
 set tail_l 4
-set tail_units 36
+set tail_units 54
 set tail_rows 2
 set mirror_w 0.5
 set mirror_l 16
@@ -17,7 +17,7 @@ set mirror_units {4 2 2 2 2}
 set mirror_rows 2
 set fold_w 0.5
 set fold_l 12
-set fold_units {16 8 8 8 8}
+set fold_units {22 11 11 11 11}
 set fold_rows 6
 set cint_side 4.33
 set cl_side 25
