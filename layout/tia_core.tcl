@@ -79,7 +79,7 @@ proc fet {kind name x0 y0 w l nf {top 1}} {
     set fingers {}
     for {set i 0} {$i < $nf} {incr i} { lappend fingers [expr {$x0 + 0.29 + $l / 2.0 + $i * ($l + 0.29)}] }
     set half [expr {max($l / 2.0 - 0.02, 0.145)}]
-    dict create cols $cols fingers $fingers half $half y0 $y0 w $w \
+    dict create cols $cols fingers $fingers half $half \
         bottom [list [expr {$y0 - $sg - 0.23}] [expr {$y0 - $sg}]] \
         top [list [expr {$y0 + $w + $sg}] [expr {$y0 + $w + $sg + 0.23}]]
 }
@@ -511,7 +511,6 @@ foreach net $left_trunks { dict set trunk_x L$net [expr {$core_left - 1.0 - $i *
 set i 0
 foreach net $right_trunks { dict set trunk_x R$net [expr {$core_right + 1.0 + $i * $line_pitch}]; incr i }
 set edge_left [expr {[dict get $trunk_x Lint1] - 1.0}]
-set edge_right [expr {[dict get $trunk_x Rint4] + 1.0}]
 foreach net $el_nets y $el_y {
     if {$net eq "vss"} {
         hwire metal3 $y [expr {[dict get $trunk_x Lvss] - 0.2}] [expr {[dict get $trunk_x Rvss] + 0.2}] 0.4
