@@ -7,7 +7,6 @@ crosstalk between channels, frame memory and overrange aggressors
 * channel 1 drives 500 pA, 2.5 nA and -250 pA in frames 27 to 29.
 
 .include ../ip/tia_afe.spice
-.include ../ip/tia_core.spice
 .include phases.inc
 
 Vsup vsup 0 pwl(0 0 10u {vdd})

@@ -5,7 +5,6 @@ whole macro from power-up, two frames at zero current, then 40, 100, 170 and 240
 
 .include ../ip/dipico_tia.spice
 .include ../ip/tia_afe.spice
-.include ../ip/tia_core.spice
 .include ../build/tia_seq.spice
 
 * supply, reference and logic inputs

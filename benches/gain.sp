@@ -2,7 +2,6 @@ transimpedance gain of every channel between 0 and 250 pA
 * Frames at zero current and at 250 pA on every channel, phases from the bench.
 
 .include ../ip/tia_afe.spice
-.include ../ip/tia_core.spice
 .include phases.inc
 
 Vsup vsup 0 pwl(0 0 10u {vdd})

@@ -4,7 +4,6 @@ leakage at the summing node with the integrator output at full scale
 * Cint is taken from the ramp, the leakage from the drift that follows.
 
 .include ../ip/tia_afe.spice
-.include ../ip/tia_core.spice
 
 Vsup vsup 0 pwl(0 0 10u {vdd})
 Rsup vsup vdd 1

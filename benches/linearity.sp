@@ -4,7 +4,6 @@ linearity of channel 1 from 0 to 250 pA
 * fitted full-scale span.
 
 .include ../ip/tia_afe.spice
-.include ../ip/tia_core.spice
 .include phases.inc
 
 Vsup vsup 0 pwl(0 0 10u {vdd})

@@ -4,7 +4,6 @@ input-referred noise of channel 1 over one cds frame
 * sum of squares. The resistors across Cint (t_int / C_int, noiseless) only give the
 * integrating state an operating point.
 
-.include ../ip/tia_core.spice
 
 * KLU returns wrong .noise results, so the sparse solver is selected
 .options sparse gmin=1e-15

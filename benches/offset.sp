@@ -1,7 +1,6 @@
 electrode potential against vcm while integrating at zero current
 * One mismatch sample a run. The electrode is read 30 us after the reset opens.
 
-.include ../ip/tia_core.spice
 .include phases.inc
 
 Vsup vsup 0 pwl(0 0 10u {vdd})

@@ -10,7 +10,6 @@ supply rejection at 10 kHz, one ripple phase a run and the same ripple 90 degree
 * root sum of squares of the shifts in frames 4 and 7 is the worst shift at any phase.
 
 .include ../ip/tia_afe.spice
-.include ../ip/tia_core.spice
 .include phases.inc
 
 .param phase_deg = {ripple_phase}

@@ -8,7 +8,6 @@ supply rejection at 1 kHz, read against a ripple-free copy of the macro
 * b sin(phase). The figure is the larger of the fitted amplitude and the largest shift read.
 
 .include ../ip/tia_afe.spice
-.include ../ip/tia_core.spice
 .include phases.inc
 
 * rippled copy

@@ -2,7 +2,11 @@ loop stability of channel 1, reset and integrating, with the sample-and-hold att
 * The loop is broken at channel 1's inverting input with a zero-volt probe (Tian's
 * double injection). The 100 GOhm resistors across Cint give the integrating state an
 * operating point and sit far below the loop's crossover. Vshift sets channel 1's
-* output level without a current through its resistor.
+* output level without a current through its resistor. The halves are the schematic's,
+* because the probe needs channel 1's input gates on a node of their own.
+
+.include ../ip/tia_ota.spice
+.include ../ip/tia_int.spice
 
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1

@@ -114,3 +114,71 @@ errors.
 
 The benches that read sub-mV differences now set reltol to 1e-4. The same run at slow
 then gave pairs from 0.0246 to 0.0253% and took 11% longer.
+Summing node coupled to its own output through the capacitor contact
+--------------------------------------------------------------------
+
+The first extraction of the drawn core (`signoff extract signoff/tia_core.toml
+tia_core`) put 2.48 fF from each el net to its own int net, 6% of Cint, which would
+lower the gain of the extracted core by the same amount. The kit's cap_mim_m3_1 cell
+covers the whole plate with its metal4 contact, and Magic counts metal4 over the metal3
+bottom plate (84 aF/um2 and fringe) although capm lies between them. The capacitors are
+now drawn with a narrow top contact (ccov 10 for Cint and the start-level capacitor,
+ccov 3 for C_L), and the metal4 run to the top plates stays 1.3 um clear of the bottom
+plate. That leaves 1.03 fF, of which 0.73 fF belongs to the lone Cint cell. With the
+faster loop's device list (54 tail units, 11 folding units a half),
+`signoff sim signoff/dipico_tia.toml gain --corner tt` gives 1.902 mV/pA on the
+extracted core (tia_core listed with its layout) against 1.951 mV/pA with
+`--schematic`, so Cint should be sized with this 1.03 fF in mind.
+
+Summing node beside the next channel's lines
+--------------------------------------------
+
+In the same extraction el2 to el4 each had 0.023 to 0.027 fF to the int net of the
+channel on their left, and about 0.025 fF to its shift line and 0.028 fF to vdd. The
+integrator's local lines ran to the edge of their column, 2.3 um from the next
+channel's summing-node riser. Each line now ends at its own riser, a vss-tied metal2
+shield stands in every gap between columns, and each summing line spans only its own
+gates and column. Every coupling from an el net to another channel's int net is now
+below 0.0001 fF.
+
+Mirror rows joined through their shared lines
+---------------------------------------------
+
+The first match of the layout drawn for the doubled shared half failed ("nfet_01v8: 43 in
+the layout, 45 in the schematic"), with three mirror drain nets where five were
+expected. With the mirror units in two rows, the drains of the upper row took the
+nearest line of their net below the row, which was the lower row's own s line, so
+risers of different halves landed on one line. Lines that serve only the row below
+them are now kept apart from those of the row above, in the mirror rows and between
+the output cascodes, and both rows reach the other half of the net through its trunk.
+
+Outputs coupled through the array lines
+---------------------------------------
+
+The first extraction of the core with the doubled shared half put 37 fF between int1
+and int2, 38 fF between int3 and int4, 21 fF between int2 and int3, 22 fF from int1 to
+the mirror gate line and 4.5 fF from int4 to vcm. The crosstalk bench on the extracted
+core (`signoff sim signoff/dipico_tia.toml crosstalk`, tia_core listed with its layout)
+gave 0.511% at slow, over the 0.5% limit, against 0.460% with `--schematic`. The four
+int lines of the output-cascode zone ran side by side across the whole core, the
+load-capacitor straps ran bare above the array lines, and the top feeder ran beside
+the vcm line. The vss shields planned between the int lines were at first left
+undrawn inside the core, because only the trunk extensions of full-width lines were
+painted.
+
+The int lines now alternate with vss shields at a 1.0 um pitch and span only their
+hooks, the mirror row under the output cascodes holds halves 1 to 4 from left to
+right so that each int line takes the short way to its trunk, the metal3 sheet under
+C_L also runs under the straps, and vss lines separate the feeders, the vcm line and
+the int trunks. The summing lines moved to a 1.4 um pitch. The largest int-to-int
+coupling is now 3.0 fF, int to the mirror gate line 1.2 fF and int to vcm 0.29 fF, and
+the same bench gives 0.420% at slow (schematic 0.460%) and 0.408% at tt (schematic
+0.241%).
+
+At tt the worst pair is channel 3 in channel 4's frames, and it moves with the slow
+settling of the bias lines after power-up rather than with coupling. In a scratch copy
+of the bench that waits three more frames before the first step, the extracted core
+gives 0.322% (channel 1 in channel 2's frames) and the schematic 0.252%. What remains
+is the frame-to-frame memory of R14, which the extra load on int and el lengthens.
+With the faster loop's device list the extracted core gives 0.105% at tt and 0.250%
+at slow in the same bench.
