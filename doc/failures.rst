@@ -81,3 +81,19 @@ room. The linearity bench at that crossing (`signoff sim ... linearity --corner 
 tia_int now has a 15 fF shift capacitor on the summing node. Its lower plate is held at
 vss during the reset and moved to vcm as the reset opens, so the loop starts int 0.3 V
 below vcm. The same runs then gave 0.056% of full scale and 2.29 mV/pA.
+
+Supply rejection lost to a slower loop
+--------------------------------------
+
+The 1.26 pF load capacitor that lowers the integrator noise lengthened the loop time
+constant from 2.3 us to 4.0 us at the slow corner (noise bench, ``tau_us``). The
+10 kHz supply-rejection bench at slow with ripple phase 270 then gave 1.31 mV against
+the 1 mV limit, where the previous schematic gave 0.89 mV (`signoff sim
+signoff/dipico_tia.toml psr_10k --corner slow --at ripple_phase=270`). The ripple that
+the summing node holds when the reset opens settles with the loop time constant, and
+at 4 us about a tenth of it was still moving int after the clamp released.
+
+The input devices now carry 0.9 uA in place of 0.6 uA (54 tail units and 11 folding
+units in each half), which brings the time constant to 2.9 us at slow. The same run
+then gave 0.82 mV. A time constant of 2.6 us (1.0 uA inputs) gave 0.86 mV, so the
+figure is not monotonic in the current at this resolution.
