@@ -88,10 +88,11 @@ Supply rejection lost to a slower loop
 The 1.26 pF load capacitor that lowers the integrator noise lengthened the loop time
 constant from 2.3 us to 4.0 us at the slow corner (noise bench, ``tau_us``). The
 10 kHz supply-rejection bench at slow with ripple phase 270 then gave 1.31 mV against
-the 1 mV limit, where the previous schematic gave 0.89 mV (`signoff sim
-signoff/dipico_tia.toml psr_10k --corner slow --at ripple_phase=270`). The ripple that
-the summing node holds when the reset opens settles with the loop time constant, and
-at 4 us about a tenth of it was still moving int after the clamp released.
+the 1 mV limit, where the previous schematic gave 0.89 mV (``signoff sim
+signoff/dipico_tia.toml psr_10k --corner slow --at ripple_phase=270``). The likely cause
+is the ripple that the summing node holds when the reset opens. It settles with the loop
+time constant, and at 4 us about a tenth of it (exp(-9/4)) still moves int after the
+clamp releases.
 
 The input devices now carry 0.9 uA in place of 0.6 uA (54 tail units and 11 folding
 units in each half), which brings the time constant to 2.9 us at slow. The same run

@@ -45,13 +45,13 @@ Noise budget
    * - ``loop_pa``
      - 0.882
      - 0.831
-     - 0.494
-     - 0.464
+     - 0.509
+     - 0.477
    * - ``inband_pa``
      - 0.276
      - 0.286
-     - 0.201
-     - 0.204
+     - 0.194
+     - 0.197
    * - ``ktc_sample_pa``
      - 0.140
      - 0.145
@@ -60,8 +60,8 @@ Noise budget
    * - ``follower_pa``
      - 0.125
      - 0.174
-     - 0.118
-     - 0.141
+     - 0.116
+     - 0.142
    * - ``ktc_clamp_pa``
      - 0.072
      - 0.075
@@ -70,15 +70,15 @@ Noise budget
    * - ``reset_residual_pa``
      - 0.006
      - 0.018
-     - 0.057
-     - 0.089
+     - 0.019
+     - 0.037
    * - ``in_rms_pa``
      - 0.946
      - 0.911
-     - 0.571
-     - 0.559
+     - 0.579
+     - 0.561
 
-The loop time constant (``tau_us``) is 3.29 us at tt and 4.01 us at slow, against
+The loop time constant (``tau_us``) is 2.35 us at tt and 2.88 us at slow, against
 1.82 us and 2.34 us in the first cut.
 
 Excess noise factor
@@ -92,7 +92,7 @@ In the first cut every device of the OTA ran in weak inversion. The folding sour
 (gm/I near 16) and the output mirrors (gm/I near 22) had a gm close to the input
 device's, and the shared half, whose input noise reaches every output with weight 1,
 added as much again. The input device of the inverting half gave 24% of the noise power
-at int, so F was near 4.2. Three changes bring that share to 44%, so F is near 2.3:
+at int, so F was near 4.2. Three changes bring that share to 45%, so F is near 2.2:
 
 * The shared half is two inverting halves in parallel (two input devices, 16 folding
   units, two cascodes), and its mirror has 4 units against 2 in each output. Each output
@@ -101,13 +101,13 @@ at int, so F was near 4.2. Three changes bring that share to 44%, so F is near 2
   gm/I near 7). The overdrive is held there by the fast, 70 C, 1.62 V crossing, where
   int ends near 1.16 V.
 * The output mirrors are built from nmos units of w=0.5 l=16 (vdsat 0.17 V, gm/I near
-  10) and carry 0.2 uA each. vbnc comes from two weak diodes in series, so the mirror
-  sits at 0.24 V, and vbpc from two weak pmos diodes in series, so the folding source
-  sits at 0.29 V.
+  10) and carry 0.2 uA each, in place of 0.3 uA. vbnc comes from two weak diodes in
+  series, so the mirror sits at 0.24 V, and vbpc from two weak pmos diodes in series, so
+  the folding source sits at 0.29 V.
 
-C_L grew from 0.52 pF to 1.26 pF (w=25 l=25). To keep the loop time constant near 3 us
-the input current rose from 0.5 uA to 0.6 uA, paid for by a smaller output branch
-(0.2 uA in place of 0.3 uA).
+C_L grew from 0.52 pF to 1.26 pF (w=25 l=25). The input current rose from 0.5 uA to
+0.9 uA to hold the loop time constant under 3 us at slow, because the 10 kHz supply
+rejection at slow depends on it (see the design failure notes).
 
 Levers
 ------
@@ -161,18 +161,25 @@ the noise bench at tt.
      - 75.5
      - 79.9
      - 7.44
+   * - 0.9 uA inputs
+     - 0.579
+     - 0.509
+     - 2.35
+     - 69.4
+     - 80.1
+     - 9.20
 
-The doubled shared half costs 0.8 uA of supply (about 1.4 uW). The longer time constant
-raises the reset residual to 0.06 pA at tt and 0.09 pA at slow, which is still small
-beside the other terms. S1 and S2 keep their widths, because the reset-state margin
-stays above 73 degrees at slow.
+The doubled shared half costs 0.8 uA of supply and the faster inputs another 1.8 uA,
+about 4.5 uW in all. The reset residual stays below 0.04 pA. S1 and S2 keep their
+widths, because the reset-state margin at slow stays at 69 degrees, where the faster
+loop has lowered it most.
 
 Other rows
 ----------
 
-The first-cut figures of power, gain, leakage, offset and the crossing are those recorded
-for the previous version of the schematic with the same commands. The others were run
-again on that version.
+The first-cut figures of power, function error, gain, leakage, offset and the crossing
+are those recorded for the previous version of the schematic with the same commands. The
+others were run again on that version.
 
 .. list-table::
    :header-rows: 1
@@ -183,27 +190,31 @@ again on that version.
      - Run
    * - power (uW)
      - 12.45
-     - 13.81
+     - 16.98
      - frame, tt
    * - function error (%)
      - 2.94
-     - 2.35
+     - 2.91
      - frame, tt
    * - gain (mV/pA)
      - 1.953 / 1.678 / 2.288
-     - 1.950 / 1.673 / 2.285
+     - 1.951 / 1.676 / 2.285
      - gain, tt / slow / fast
    * - leakage (pA)
      - 0.241
-     - 0.250
+     - 0.243
      - leakage, fast
+   * - supply rejection at 10 kHz (mV)
+     - 0.892
+     - 0.821
+     - psr_10k, slow, ``--at ripple_phase=270``
    * - offset sigma, channels 1 to 4 (mV)
      - 1.60 to 1.82
-     - 0.66 to 0.91
+     - 0.62 to 0.84
      - offset, tt, ``--samples 30``
    * - linearity at the crossing (% FS)
      - 0.056
-     - 0.086
+     - 0.088
      - linearity, fast, ``--at vdd=1.62``
    * - gain at the crossing (mV/pA)
      - 2.29
@@ -211,15 +222,15 @@ again on that version.
      - gain, fast, ``--at vdd=1.62``
    * - ``pm_reset_deg``
      - 77.6 / 75.7 / 77.4
-     - 79.5 / 75.5 / 79.1
+     - 76.2 / 69.4 / 75.9
      - stability, tt / slow / fast
    * - ``pm_integrate_deg``
      - 89.4 / 90.2 / 89.5
-     - 89.6 / 89.8 / 89.6
+     - 89.4 / 89.7 / 89.4
      - stability, tt / slow / fast
    * - ``a0_min_db``
      - 77.5 / 72.1 / 80.1
-     - 83.5 / 79.9 / 84.8
+     - 83.9 / 80.1 / 85.6
      - stability, tt / slow / fast
 
 The higher folding-source overdrive uses about 0.16 V more of the room above int, which
@@ -231,4 +242,5 @@ Extracted core
 The drawn core adds capacitance on the summing node, which lowers beta. Only the loop
 and in-band terms grow with it, roughly as the square root of C_sum. Scaling the tt terms
 above that way, the estimate reaches the 0.8 pA bound for the extracted core only when
-C_sum about doubles from its 1.19 pF, so the drawn core has ample room.
+C_sum about doubles from its 1.20 pF, so the drawn core has ample room. The reset-state
+margin (69 degrees at slow) is the tighter constraint on the drawn core's parasitics.
