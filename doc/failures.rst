@@ -182,3 +182,19 @@ gives 0.322% (channel 1 in channel 2's frames) and the schematic 0.252%. What re
 is the frame-to-frame memory of R14, which the extra load on int and el lengthens.
 With the faster loop's device list the extracted core gives 0.105% at tt and 0.250%
 at slow in the same bench.
+Supply rejection lost to a slower loop
+--------------------------------------
+
+The 1.26 pF load capacitor that lowers the integrator noise lengthened the loop time
+constant from 2.3 us to 4.0 us at the slow corner (noise bench, ``tau_us``). The
+10 kHz supply-rejection bench at slow with ripple phase 270 then gave 1.31 mV against
+the 1 mV limit, where the previous schematic gave 0.89 mV (``signoff sim
+signoff/dipico_tia.toml psr_10k --corner slow --at ripple_phase=270``). The likely cause
+is the ripple that the summing node holds when the reset opens. It settles with the loop
+time constant, and at 4 us about a tenth of it (exp(-9/4)) still moves int after the
+clamp releases.
+
+The input devices now carry 0.9 uA in place of 0.6 uA (54 tail units and 11 folding
+units in each half), which brings the time constant to 2.9 us at slow. The same run
+then gave 0.82 mV. A time constant of 2.6 us (1.0 uA inputs) gave 0.86 mV, so the
+figure is not monotonic in the current at this resolution.
