@@ -26,7 +26,7 @@ Cl2 out2 0 2p
 Cl3 out3 0 2p
 Cl4 out4 0 2p
 
-.options gmin=1e-15 klu reltol=1e-4
+.options gmin=1e-15 klu
 .control
 set num_threads=1
 echo "gmin = 1e-15"
