@@ -3,7 +3,8 @@ crosstalk between channels, frame memory and overrange aggressors
 * falls 1 us into a frame. Victims sit at 125 pA. Channel a is the aggressor in frames
 * 6a - 4 to 6a - 2: 25 pA, then 225 pA twice. It returns to 125 pA in the next frame,
 * and the next aggressor starts three frames later, so every victim has been constant
-* for three frames when it is read. Frame 26 is the base of the overrange cases, where
+* for three frames when it is read. The second 225 pA frame against the first gives the
+* aggressor's memory of its own step. Frame 26 is the base of the overrange cases, where
 * channel 1 drives 500 pA, 2.5 nA and -250 pA in frames 27 to 29.
 
 .include ../ip/tia_afe.spice
