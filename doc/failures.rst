@@ -114,3 +114,17 @@ errors.
 
 The benches that read sub-mV differences now set reltol to 1e-4. The same run at slow
 then gave pairs from 0.0246 to 0.0253% and took 11% longer.
+
+Supply-rejection figures that depended on the ripple phase
+----------------------------------------------------------
+
+The 10 kHz bench read each rippled frame against a ripple-free frame early in the same
+run. The four ripple phases gave 0.384 to 0.542 mV at tt and 0.06 to 0.89 mV at slow
+(design review, finding R10), where a steady ripple gives one value. The reference frame
+started 110 us after the supply ramp, while the nA bias lines were still settling.
+
+Both supply-rejection benches now run a second, ripple-free copy of the analog top
+beside the first, from the same bench phases, and read every frame against the same
+frame of that copy. `signoff sim signoff/dipico_tia.toml psr_10k --corner CORNER`
+(schematic) then gave 0.436 to 0.457 mV at tt, 0.413 to 0.431 mV at slow and 0.451 to
+0.461 mV at fast over the four phases.
