@@ -94,7 +94,7 @@ device's, and the shared half, whose input noise reaches every output with weigh
 added as much again. The input device of the inverting half gave 24% of the noise power
 at int, so F was near 4.2. Three changes bring that share to 45%, so F is near 2.2:
 
-* The shared half is two inverting halves in parallel (two input devices, 16 folding
+* The shared half is two inverting halves in parallel (two input devices, 22 folding
   units, two cascodes), and its mirror has 4 units against 2 in each output. Each output
   sees the shared half's noise at half the power of its own half.
 * The folding sources are built from pmos units of w=0.5 l=12 (vdsat 0.24 V at 0.1 uA,
