@@ -177,8 +177,8 @@ loop has lowered it most.
 Other rows
 ----------
 
-The first-cut figures of power, function error, gain, leakage, offset and the crossing
-are those recorded for the previous version of the schematic with the same commands. The
+The first-cut figures of power, function error, gain, leakage, offset, the crossing and
+the tt supply rejection are those recorded for the previous version of the schematic with the same commands. The
 others were run again on that version.
 
 .. list-table::
@@ -207,7 +207,11 @@ others were run again on that version.
    * - supply rejection at 10 kHz (mV)
      - 0.892
      - 0.821
-     - psr_10k, slow, ``--at ripple_phase=270``
+     - psr_10k, slow, worst of the four ripple phases (270)
+   * - supply rejection at 10 kHz (mV)
+     - 0.542
+     - 0.376
+     - psr_10k, tt, ``--at ripple_phase=270``
    * - offset sigma, channels 1 to 4 (mV)
      - 1.60 to 1.82
      - 0.62 to 0.84
