@@ -178,8 +178,8 @@ Other rows
 ----------
 
 The first-cut figures of power, function error, gain, leakage, offset, the crossing and
-the tt supply rejection are those recorded for the previous version of the schematic with the same commands. The
-others were run again on that version.
+the tt supply rejection are those recorded for the previous version of the schematic with
+the same commands. The others were run again on that version.
 
 .. list-table::
    :header-rows: 1
