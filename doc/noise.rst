@@ -94,7 +94,7 @@ device's, and the shared half, whose input noise reaches every output with weigh
 added as much again. The input device of the inverting half gave 24% of the noise power
 at int, so F was near 4.2. Three changes bring that share to 45%, so F is near 2.2:
 
-* The shared half is two inverting halves in parallel (two input devices, 16 folding
+* The shared half is two inverting halves in parallel (two input devices, 22 folding
   units, two cascodes), and its mirror has 4 units against 2 in each output. Each output
   sees the shared half's noise at half the power of its own half.
 * The folding sources are built from pmos units of w=0.5 l=12 (vdsat 0.24 V at 0.1 uA,
@@ -177,9 +177,9 @@ loop has lowered it most.
 Other rows
 ----------
 
-The first-cut figures of power, function error, gain, leakage, offset and the crossing
-are those recorded for the previous version of the schematic with the same commands. The
-others were run again on that version.
+The first-cut figures of power, function error, gain, leakage, offset, the crossing and
+the tt supply rejection are those recorded for the previous version of the schematic with
+the same commands. The others were run again on that version.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,11 @@ others were run again on that version.
    * - supply rejection at 10 kHz (mV)
      - 0.892
      - 0.821
-     - psr_10k, slow, ``--at ripple_phase=270``
+     - psr_10k, slow, worst of the four ripple phases (270)
+   * - supply rejection at 10 kHz (mV)
+     - 0.542
+     - 0.376
+     - psr_10k, tt, ``--at ripple_phase=270``
    * - offset sigma, channels 1 to 4 (mV)
      - 1.60 to 1.82
      - 0.62 to 0.84
