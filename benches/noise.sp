@@ -63,7 +63,7 @@ Rf4 el4 int4 {rf} noisy=0
 
 * cint, hold and plate capacitors at this corner
 Vcint cint_a 0 dc 0 ac 1
-XCINT cint_a 0 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
+XCINT cint_a 0 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27
 Vchold chold_a 0 dc 0 ac 1
 XCHOLD chold_a 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 Vcplate cplate_a 0 dc 0 ac 1

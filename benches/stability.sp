@@ -59,7 +59,7 @@ Rdc4 el4 int4 100g
 
 * cint and the start-level capacitor at this corner
 Vcap cap_a 0 dc 0 ac 1
-XCAP cap_a 0 sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
+XCAP cap_a 0 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27
 Vcapx capx_a 0 dc 0 ac 1
 XCAPX capx_a 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 

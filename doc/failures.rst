@@ -128,7 +128,8 @@ plate. That leaves 1.03 fF, of which 0.73 fF belongs to the lone Cint cell. With
 faster loop's device list (54 tail units, 11 folding units a half),
 `signoff sim signoff/dipico_tia.toml gain --corner tt` gives 1.902 mV/pA on the
 extracted core (tia_core listed with its layout) against 1.951 mV/pA with
-`--schematic`, so Cint should be sized with this 1.03 fF in mind.
+`--schematic`, so Cint is now drawn at w=l=4.27 (39 fF)
+in place of 4.33, and the same run on the extracted core gives 1.953 mV/pA.
 
 Summing node beside the next channel's lines
 --------------------------------------------

@@ -1,7 +1,7 @@
 .subckt tia_int sum out vcm rst mid vdd vss
 
 * integration and load capacitors
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33 $ 40 fF, 1.95 mV/pA with the 0.98 hold and follower gain, top plate on sum
+XCI sum out sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 $ 39 fF, 1 fF of drawn contact and wiring to out brings it to 40 fF and 1.95 mV/pA, top plate on sum
 XCL out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.26 pF, about 1.5 pF with the clamped hold capacitor, sets the sampled loop noise
 
 * t-switch

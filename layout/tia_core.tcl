@@ -19,7 +19,7 @@ set fold_w 0.5
 set fold_l 12
 set fold_units {22 11 11 11 11}
 set fold_rows 6
-set cint_side 4.33
+set cint_side 4.27
 set cl_side 25
 set cx_side 2.6
 set cint_cover 10
