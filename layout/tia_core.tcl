@@ -19,6 +19,8 @@ set fold_w 0.5
 set fold_l 12
 set fold_units {22 11 11 11 11}
 set fold_rows 6
+set fold_columns {1 2 3 4 0 0 0 0 4 3 2 1}
+set fold_spares {0 2 4 7 8 10}
 set cint_side 4.33
 set cl_side 25
 set cx_side 2.6
@@ -140,6 +142,11 @@ proc find {zone net mark} {
 
 # terminal to the line of its net, below the row if there is one
 proc hook_sd {col ymid net below above} {
+    if {$net in $::column_nets} {
+        via via1 $col $ymid
+        dict lappend ::column_points $net [list $col $ymid]
+        return
+    }
     set key [find $below $net ^]
     if {$key ne ""} { sd_hook $col $ymid [line $below $key]; return }
     sd_hook $col $ymid [line $above [find $above $net _]]
@@ -208,6 +215,8 @@ proc label_at {text layer x y} {
 
 set zones {}
 set buses {}
+set column_nets {}
+set column_points {}
 
 # integrator columns
 set column_width 18.5
@@ -260,7 +269,7 @@ set in_left [expr {-($in_count / 2.0) * $in_pitch - 0.145}]
 set in_right [expr {-$in_left}]
 set dummy_left [fet n XDUM_in0 [expr {$in_left - ($in_l + 0.29)}] $in_y0 $in_w $in_l 1]
 set dummy_right [fet n XDUM_in1 [expr {$in_right - 0.29}] $in_y0 $in_w $in_l 1]
-set fold_per_row [expr {int(ceil([tcl::mathop::+ {*}$fold_units] / double($fold_rows)))}]
+set fold_per_row [llength $fold_columns]
 set mirror_per_row [expr {int(ceil([tcl::mathop::+ {*}$mirror_units] / double($mirror_rows)))}]
 set tail_per_row [expr {int(ceil($tail_units / double($tail_rows)))}]
 set core_right [expr {0.5 + max($in_right + $in_l + 0.29, \
@@ -310,8 +319,10 @@ proc places {positions} {
 
 set xmc_y0 [expr {$y + $gap + 0.39}]
 set y [expr {$xmc_y0 + $cas_w + 0.39 + $gap}]
-set y [zone B {vbc f0 f1 f2 f3 f4 vss vbn} $y $core_left $core_right {vss p}]
-cascode_row n XMC $cas_w $cas_l $xmc_y0 vbc top A B d f [places $drain_x]
+set y [zone B {vbc f0 f1 f2 f3 f4 vss vbn} $y $core_left $core_right {vss p} 1.0]
+set drain_right {}
+foreach {k xs} $drain_x { dict set drain_right $k [lreverse $xs] }
+cascode_row n XMC $cas_w $cas_l $xmc_y0 vbc top A B d f [places $drain_right]
 
 # tail units
 set left $tail_units
@@ -361,26 +372,57 @@ cascode_row n XMR $cas_w $cas_l $xmr_y0 vbnc top $zone_below F s int [places $mi
 set well_bottom [expr {[line F mir^] - 0.5}]
 set xmq_y0 [expr {$y + $gap + 0.435}]
 set y [expr {$xmq_y0 + $pcas_w + 0.435 + $gap}]
-set y [zone G {f0_ f1_ f2_ f3_ f4_ f0^ f1^ f2^ f3^ f4^ vdd^} $y $core_left $core_right {vdd n}]
+set y [zone G {f4 f3 f2 f1 f0 vdd^} $y $core_left $core_right {vdd n} 1.8]
 cascode_row p XMQ $pcas_w $pcas_l $xmq_y0 vbpc bottom F G f int [places $mirror_x]
 
 # folding units
-set order [spread $fold_units]
+# Each half takes whole columns, the inverting halves mirrored about the centre. The
+# drains of a column share one metal2 riser down to the cascode's line, so that no
+# folding line runs along the rows.
+set column_nets {f0 f1 f2 f3 f4}
 set zone_below G
 for {set r 0} {$r < $fold_rows} {incr r} {
     set p_y0 [expr {$y + $gap + 0.435}]
     set y [expr {$p_y0 + $fold_w + 0.435 + $gap}]
-    set keys [expr {$r == $fold_rows - 1 ? {vbp} : {vbp f0 f1 f2 f3 f4 vdd}}]
+    set keys [expr {$r == $fold_rows - 1 ? {vbp} : {vbp vdd}}]
     set y [zone P$r $keys $y $core_left $core_right {vdd n}]
     set units [list {d0 vdd vdd vdd bottom}]
-    set i 0
-    foreach k [lrange $order [expr {$r * $fold_per_row}] [expr {($r + 1) * $fold_per_row - 1}]] {
-        lappend units [list $i vbp f$k vdd top]
-        incr i
+    set c 0
+    foreach k $fold_columns {
+        if {$r == $fold_rows - 1 && $c in $fold_spares} {
+            lappend units [list s$c vdd vdd vdd bottom]
+        } else {
+            lappend units [list $c vbp f$k vdd top]
+        }
+        incr c
     }
     lappend units {d1 vdd vdd vdd bottom}
     unit_row p XMP$r $fold_w $fold_l $p_y0 $units $zone_below P$r
     set zone_below P$r
+}
+set column_nets {}
+
+# column risers
+foreach {net points} $column_points {
+    set ybus [line G $net]
+    set tops {}
+    foreach point $points {
+        lassign $point x ym
+        set x [q $x]
+        if {![dict exists $tops $x] || [dict get $tops $x] < $ym} { dict set tops $x $ym }
+    }
+    foreach {x ym} $tops {
+        foreach other {f0 f1 f2 f3 f4} {
+            set yo [line G $other]
+            if {$yo <= $ybus || ![dict exists $hooks [q $yo]]} continue
+            foreach xo [dict get $hooks [q $yo]] {
+                if {abs($xo - $x) < 0.8} { error "riser of $net at $x meets a hook of $other" }
+            }
+        }
+        dict lappend hooks [q $ybus] $x
+        vwire metal2 $x $ybus $ym
+        via via1 $x $ybus
+    }
 }
 set arrays_top $y
 rect nwell [expr {$core_left - 0.3}] $well_bottom [expr {$core_right + 0.3}] [expr {$y + 0.6}]
@@ -508,8 +550,12 @@ set left_trunks {vss vdd tail vbn mir vbp int2 shield int1}
 set right_trunks {vcm vss f0 f1 f2 f3 f4 s0 s1 s2 s3 s4 int3 shield int4}
 set i 0
 foreach net $left_trunks { dict set trunk_x L$net [expr {$core_left - 1.0 - $i * $line_pitch}]; incr i }
-set i 0
-foreach net $right_trunks { dict set trunk_x R$net [expr {$core_right + 1.0 + $i * $line_pitch}]; incr i }
+# the folding trunks get a wider pitch to keep their own capacitance down
+set x [expr {$core_right + 1.0}]
+foreach net $right_trunks {
+    dict set trunk_x R$net $x
+    set x [expr {$x + ($net in {vss f0 f1 f2 f3 f4} ? 1.6 : $line_pitch)}]
+}
 set edge_left [expr {[dict get $trunk_x Lint1] - 1.0}]
 foreach net $el_nets y $el_y {
     if {$net eq "vss"} {
