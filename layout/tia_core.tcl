@@ -550,12 +550,8 @@ set left_trunks {vss vdd tail vbn mir vbp int2 shield int1}
 set right_trunks {vcm vss f0 f1 f2 f3 f4 s0 s1 s2 s3 s4 int3 shield int4}
 set i 0
 foreach net $left_trunks { dict set trunk_x L$net [expr {$core_left - 1.0 - $i * $line_pitch}]; incr i }
-# the folding trunks get a wider pitch to keep their own capacitance down
-set x [expr {$core_right + 1.0}]
-foreach net $right_trunks {
-    dict set trunk_x R$net $x
-    set x [expr {$x + ($net in {vss f0 f1 f2 f3 f4} ? 1.6 : $line_pitch)}]
-}
+set i 0
+foreach net $right_trunks { dict set trunk_x R$net [expr {$core_right + 1.0 + $i * $line_pitch}]; incr i }
 set edge_left [expr {[dict get $trunk_x Lint1] - 1.0}]
 foreach net $el_nets y $el_y {
     if {$net eq "vss"} {
