@@ -198,3 +198,67 @@ The input devices now carry 0.9 uA in place of 0.6 uA (54 tail units and 11 fold
 units in each half), which brings the time constant to 2.9 us at slow. The same run
 then gave 0.82 mV. A time constant of 2.6 us (1.0 uA inputs) gave 0.86 mV, so the
 figure is not monotonic in the current at this resolution.
+
+Folding nodes loaded by the array lines
+---------------------------------------
+
+On the extracted core the reset-state phase margin was 64.4 degrees at tt and 59.6
+degrees at slow (`signoff sim signoff/tia_core.toml core --corner slow`, row
+core_stability, at least 60), where the schematic gives 76 degrees at tt. The folding
+nodes xota_f0 to xota_f4 each carried 166 to 196 fF of extracted wiring capacitance,
+61 to 67 fF of it to the neighbouring folding node. The folding units of every half were
+spread along each of the six pmos rows, so the five folding lines ran side by side under
+every row and on to their trunks. With 0.2 uA in the output branch the pole of the
+cascode's source then falls near the reset-state crossover.
+
+The folding units now stand in columns. Each inverting half has one column on either
+side of the centre, and the shared half holds the four central columns, so every half has
+units in every row and its centroid on the centre line of the array. Eleven units fill
+twelve places, so each inverting half has one tied-off place in the top row (alternately
+left and right) and is off centre by one unit. The drains of a column share one metal2
+riser down to the line of its pmos cascode, and the rows carry only vbp and vdd. The five
+folding lines of that zone are on a 1.8 um pitch, with the shared half's line farthest
+from the vss sheet under C_L, and the nmos cascodes sit on the input drains nearest the
+trunks. The core is 26 um wider and 14 um lower.
+
+The figures below are the sums of the C cards per net in the extracted netlist
+(`signoff extract signoff/tia_core.toml tia_core`), before and after the change.
+
+============  ==========  =========
+Net           Before, fF  After, fF
+============  ==========  =========
+xota_f0       196.5       56.5
+xota_f1       180.9       49.4
+xota_f2       175.5       51.7
+xota_f3       169.8       53.1
+xota_f4       166.1       52.1
+xota_mir      151.7       158.8
+int1          71.0        79.5
+int2          85.0        94.5
+int3          81.4        91.2
+int4          75.0        84.9
+el1           30.6        30.6
+el2           28.6        28.6
+el3           23.9        23.9
+el4           20.1        20.1
+============  ==========  =========
+
+The int nets gained 8 to 10 fF because their lines in the output-cascode zone and their
+straps reach the wider core's trunks. The largest int-to-int coupling rose from 3.3 fF
+(int3 to int4) to 3.8 fF, and every el net still has less than 0.0001 fF to another
+channel's int net. The layout fault (tests/faults/layout_unshielded_sum.patch) still
+adds 0.70 fF from int1 to el2. Placing the folding trunks on a 1.6 um pitch took xota_f0 to 52.9 fF
+but raised int3 to int4 to 4.5 fF, so the trunks kept the common pitch. On the extracted
+core `signoff sim signoff/tia_core.toml core` now gives the following reset-state
+margins (the integrating states stay above 89 degrees).
+
+======  ==========================
+Corner  Smallest reset margin, deg
+======  ==========================
+tt      72.84
+slow    66.94
+fast    72.33
+======  ==========================
+
+The mirror node xota_mir keeps 128 fF to vss, mostly from the vss shields of the
+output-cascode zone and the sheet under C_L, which protect the int lines.

@@ -379,6 +379,13 @@ cascode_row p XMQ $pcas_w $pcas_l $xmq_y0 vbpc bottom F G f int [places $mirror_
 # Each half takes whole columns, the inverting halves mirrored about the centre. The
 # drains of a column share one metal2 riser down to the cascode's line, so that no
 # folding line runs along the rows.
+set counts {0 0 0 0 0}
+set c 0
+foreach k $fold_columns {
+    lset counts $k [expr {[lindex $counts $k] + $fold_rows - ($c in $fold_spares)}]
+    incr c
+}
+if {$counts ne $fold_units} { error "folding columns hold $counts units, not $fold_units" }
 set column_nets {f0 f1 f2 f3 f4}
 set zone_below G
 for {set r 0} {$r < $fold_rows} {incr r} {
