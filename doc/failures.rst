@@ -206,7 +206,7 @@ On the extracted core the reset-state phase margin was 64.4 degrees at tt and 59
 degrees at slow (`signoff sim signoff/tia_core.toml core --corner slow`, row
 core_stability, at least 60), where the schematic gives 76 degrees at tt. The folding
 nodes xota_f0 to xota_f4 each carried 166 to 196 fF of extracted wiring capacitance,
-61 to 67 fF of it to the neighbouring folding node. The folding units of every half were
+61 to 67 fF of it to each neighbouring folding node. The folding units of every half were
 spread along each of the six pmos rows, so the five folding lines ran side by side under
 every row and on to their trunks. With 0.2 uA in the output branch the pole of the
 cascode's source then falls near the reset-state crossover.
@@ -247,8 +247,8 @@ The int nets gained 8 to 10 fF because their lines in the output-cascode zone an
 straps reach the wider core's trunks. The largest int-to-int coupling rose from 3.3 fF
 (int3 to int4) to 3.8 fF, and every el net still has less than 0.0001 fF to another
 channel's int net. The layout fault (tests/faults/layout_unshielded_sum.patch) still
-adds 0.70 fF from int1 to el2. Placing the folding trunks on a 1.6 um pitch took xota_f0 to 52.9 fF
-but raised int3 to int4 to 4.5 fF, so the trunks kept the common pitch. On the extracted
+adds 0.70 fF from int1 to el2. Folding trunks on a 1.6 um pitch took xota_f0 to 52.9 fF
+but raised int3 to int4 to 4.5 fF, so the trunks keep the common pitch. On the extracted
 core `signoff sim signoff/tia_core.toml core` now gives the following reset-state
 margins (the integrating states stay above 89 degrees).
 
@@ -260,5 +260,4 @@ slow    66.94
 fast    72.33
 ======  ==========================
 
-The mirror node xota_mir keeps 128 fF to vss, mostly from the vss shields of the
-output-cascode zone and the sheet under C_L, which protect the int lines.
+The mirror node xota_mir was left as drawn and still has 128 fF to vss.
