@@ -219,7 +219,9 @@ left and right) and is off centre by one unit. The drains of a column share one 
 riser down to the line of its pmos cascode, and the rows carry only vbp and vdd. The five
 folding lines of that zone are on a 1.8 um pitch, with the shared half's line farthest
 from the vss sheet under C_L, and the nmos cascodes sit on the input drains nearest the
-trunks. The core is 26 um wider and 14 um lower.
+trunks. The core is 26 um wider and 14 um lower, and its area (tia_core.area_um2 in
+`signoff run signoff/tia_core.toml`) grew from 29636 to 30665 um2. The total wiring
+capacitance fell from 3403 to 2896 fF.
 
 The figures below are the sums of the C cards per net in the extracted netlist
 (`signoff extract signoff/tia_core.toml tia_core`), before and after the change.
@@ -247,7 +249,9 @@ The int nets gained 8 to 10 fF because their lines in the output-cascode zone an
 straps reach the wider core's trunks. The largest int-to-int coupling rose from 3.3 fF
 (int3 to int4) to 3.8 fF, and every el net still has less than 0.0001 fF to another
 channel's int net. The layout fault (tests/faults/layout_unshielded_sum.patch) still
-adds 0.70 fF from int1 to el2. Folding trunks on a 1.6 um pitch took xota_f0 to 52.9 fF
+adds 0.70 fF from int1 to el2. With this core extracted and the other blocks as
+schematics, `signoff sim signoff/dipico_tia.toml crosstalk --corner slow` gives 0.0136%
+(worst_pct). Folding trunks on a 1.6 um pitch took xota_f0 to 52.9 fF
 but raised int3 to int4 to 4.5 fF, so the trunks keep the common pitch. On the extracted
 core `signoff sim signoff/tia_core.toml core` now gives the following reset-state
 margins (the integrating states stay above 89 degrees).
