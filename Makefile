@@ -23,9 +23,13 @@ frame: logic
 
 layout: build/tia_core.gds
 
+# Magic exits 0 when the script stops on an error, so the old layout is removed first
+# and the new one must exist afterwards.
 build/tia_core.gds: layout/tia_core.tcl
 	mkdir -p build
-	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../layout/tia_core.tcl > magic.log
+	rm -f $@
+	cd build && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../layout/tia_core.tcl > magic.log 2>&1
+	test -s $@ || { tail -n 20 build/magic.log; exit 1; }
 
 # doc/tia_core_layout.png is generated from build/tia_core.gds
 layout-png: build/tia_core.gds
