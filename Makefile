@@ -39,6 +39,7 @@ test: logic
 	$(PYTHON) -m pytest -q tests
 
 check: test
+	$(SIGNOFF) run signoff/tia_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # each block's shortest bench at the corners that the ranges allow beyond sign-off's,
@@ -46,7 +47,7 @@ check: test
 CROSSING_CORNERS := fast_low_supply slow_passives_low fast_passives_high
 CROSSING_BENCHES := startup stability sh gain leakage noise
 
-crossings: logic
+crossings: logic layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner \
@@ -56,12 +57,14 @@ crossings: logic
 	cat build/crossings/*.txt | grep -E '^(row |crossings:)'
 
 # crosstalk, gain and 10 kHz supply rejection over 10 fixed-seed mismatch samples at tt
+# The ripple runs at phase 0 alone, because each run already reads the worst phase.
 MISMATCH_BENCHES := crosstalk gain psr_10k
 
-mismatch: logic
+mismatch: logic layout
 	mkdir -p build/mismatch
 	for bench in $(MISMATCH_BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 10 > build/mismatch/$$bench.txt 2>&1 \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 10 \
+	    $$([ $$bench = psr_10k ] && echo --at ripple_phase=0) > build/mismatch/$$bench.txt 2>&1 \
 	    || echo "mismatch: $$bench exited $$?" >> build/mismatch/$$bench.txt; \
 	done
 	cat build/mismatch/*.txt | grep -E '^(row |mismatch:|[a-z_0-9]+ tt mismatch)'

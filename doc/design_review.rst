@@ -1,9 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design work, and a second review of the plan followed. The
-table keeps every finding with its severity, the fix and the bench or run that covers
-it. Figures name their run. All of them are on the schematic.
+The plan was reviewed before design work, a second review of the plan followed, and
+the first cut was reviewed once it converted at every corner (R9 to R17). The table
+keeps every finding with its severity, the fix and the bench or run that covers it.
+Unless a row says otherwise, its figures come from the work-tree run of
+`signoff run signoff/dipico_tia.toml` and `signoff run signoff/tia_core.toml` on this
+version, with the drawn core extracted and the other blocks as schematics. The stability
+bench uses the schematic halves, and the startup bench only tia_ref and tia_bias.
 
 .. list-table::
    :header-rows: 1
@@ -21,24 +25,23 @@ it. Figures name their run. All of them are on the schematic.
      - Correlated double sampling in tia_sh. The follower side of a series hold
        capacitor is clamped to vcm while int settles, and the window runs from the clamp
        release to the fall of smp.
-     - noise. At tt the estimate is 0.946 pA rms. The reset term alone
-       would be 0.877 pA, and 0.006 pA of it is left after 9 us of settling
-       (signoff run).
+     - noise. At tt the estimate is 0.566 pA rms. The reset term alone
+       would be 0.891 pA, and 0.031 pA of it is left after 9 us of settling.
    * - R2
      - With the folding nodes following vdd, the input devices' gate-drain capacitance
        alone puts 0.7 to 0.8 mV of 10 kHz ripple on the output.
      - serious
      - Every input device has an nmos cascode gated from vbc, which is referred to vss.
-     - psr_10k, psr_1k. At tt the four 10 kHz runs give 0.38 to 0.54 mV and the
-       1 kHz run 0.27 mV (.ci/run). At slow the four 10 kHz runs spread from 0.06 to
-       0.89 mV where they should agree, which is listed as open.
+     - psr_10k, psr_1k. The four 10 kHz runs give 0.484 to 0.502 mV at tt, 0.442 to
+       0.460 mV at slow and 0.490 to 0.551 mV at fast, and the 1 kHz run 0.230, 0.222
+       and 0.270 mV.
    * - R3
      - With a follower gain near 0.8, full scale needs more swing on int than the slow
        corner allows, and gain_min falls to about 1.57 mV/pA.
      - serious
-     - The follower's body is tied to its source. Cint is 40 fF.
-     - gain. gain_min is 1.678 mV/pA at slow and 1.953 mV/pA at tt
-       (signoff run).
+     - The follower's body is tied to its source. Cint is 39 fF, 40 fF with the
+       drawn contact and wiring to its output.
+     - gain. gain_min is 1.685 mV/pA at slow and 1.954 mV/pA at tt.
    * - R4
      - A short sample window leaves part of the frame-to-frame change on the hold
        capacitor, and the first 240 pA frame after a zero frame reads 5.5% low.
@@ -46,37 +49,36 @@ it. Figures name their run. All of them are on the schematic.
      - The hold capacitor tracks int from +8.5 to +96.5 us, and its charge sharing
        settles while the clamp holds the follower side.
      - frame, function_typical. The first frame after two zero frames reads
-       1.941 to 1.957 mV/pA at tt, an error of 2.94% (signoff run).
+       1.947 to 1.956 mV/pA at tt, an error of 2.63%.
    * - R5
      - ngspice's default gmin of 1e-12 S adds 0.8 pA at the summing node.
      - moderate
      - Every bench of a picoampere node sets gmin to 1e-15 S and prints it.
-     - leakage. 0.003 pA at tt (signoff sim) and 0.241 pA at fast (signoff
-       run), with gmin printed as 1e-15 S.
+     - leakage. 0.244 pA at fast, with gmin printed as 1e-15 S.
    * - R6
      - The charge left on the summing node is about 35 / A of the signal, so the loop
        gain must stay near 78 dB up to full scale.
      - moderate
-     - Long folding sources and cascodes, and int starts 0.3 V below vcm (case S1),
-       where the cascodes have room.
+     - Long folding sources and cascodes, low gm/I folding sources and mirrors, and
+       int starts 0.3 V below vcm (case S1), where the cascodes have room.
      - stability prints the open-loop gain at the start level, mid scale and full
-       scale. It is 77.5 to 78.5 dB at tt and 80.1 to 81.0 dB at fast, but 72.1 to
-       74.0 dB at slow, which stays open (signoff run).
+       scale. Its lowest value is 83.9 dB at tt, 80.1 dB at slow and 85.5 dB at fast.
+       At the fast 1.62 V crossing it falls to 59.0 dB at full scale
+       (doc/crossings.rst), which stays open.
    * - R7
      - An overranged channel moves the shared tail and the other channels by their
        mismatch.
      - moderate
      - Unit-device mirrors. The overrange figures are printed, not limited.
-     - crosstalk prints frames at 500 pA, 2.5 nA and -250 pA. At tt the other channels move by 0.45, 27.0 and 0.80 mV,
-       and by up to 36.1 mV at fast for 2.5 nA (signoff run).
+     - crosstalk prints frames at 500 pA, 2.5 nA and -250 pA. At tt the other
+       channels move by 0.05, 26.2 and 0.82 mV, and by up to 35.7 mV at fast for
+       2.5 nA.
    * - R8
      - One supply-rejection deck with every ripple case would take over 30 minutes.
      - moderate
      - psr_1k and psr_10k are separate benches, with one run for each 10 kHz phase.
        The frame bench prints its time points and transient time.
-     - .ci/run prints every bench's time. On a clean clone the whole run took
-       2718 s, each supply-rejection run about 1100 s, and the frame bench ran at
-       28.9 time steps per second. The 30 minutes are not met and are listed.
+     - .ci/run prints every bench's time and their sum. See R11.
    * - S1
      - int integrates for 90 us (from the reset release to the fall of smp), not 80 us,
        so full scale does not fit under 1.62 V at the fast corner.
@@ -106,4 +108,86 @@ it. Figures name their run. All of them are on the schematic.
        fall, so the window is exactly 80 clock cycles.
      - logic (the sequencer testbench on the RTL and the gate netlist, with edges
        of phi_smp at every phase of clk), and window_min_us and window_max_us in
-       frame and psr, which read 80.000 us in every frame of the signoff run
+       frame, which read 80.000 us at every corner
+   * - R9
+     - The crosstalk figure read a victim's own memory. Victims stepped in the frame
+       before their aggressor's first frame read 0.274 to 0.277% at slow against 0.10%
+       for the other pairs of a symmetrical schematic.
+     - serious
+     - Each channel is the aggressor in turn (25 pA, then 225 pA twice), and every
+       victim has been constant for three frames when it is read. The twelve pairs are
+       printed with their spread (pair_spread_pct). reltol is 1e-4 on this bench.
+     - crosstalk. The worst pair reads 0.044% at tt, 0.012% at slow and 0.056% at
+       fast, and the twelve pairs agree within 0.0033%, 0.0056% and 0.0073%.
+   * - R10
+     - The supply-rejection figures included the drift after power-up, so the four
+       10 kHz phases gave 0.06 to 0.89 mV at slow where they should agree.
+     - serious
+     - A second, ripple-free copy of the analog top runs in the same deck from the
+       same phases, and every frame is read against the same frame of that copy. The
+       drift between two ripple-free frames is printed (drift_mv).
+     - psr_10k, psr_1k. The four phases agree within 3.8% at tt and 4.0% at slow. At
+       fast they spread by 12.5% (0.490 to 0.551 mV), and drift_mv of the identical
+       ripple-free copies differs from run to run (0.055 to 0.240 mV), so the spread
+       is taken for the solver's tolerance at the default reltol. It is listed as open.
+   * - R11
+     - The sequencer on the kit's cell SPICE slows a transient about fifty times, so
+       the twelve supply-rejection runs alone took about 1100 s each.
+     - serious
+     - Only the frame bench carries the sequencer. Every other transient drives rst,
+       mid, smp and cds from bench phases through the macro's own buf_4 line drivers
+       on the bench's vdd.
+     - tools/ci_times.py prints every bench's time and their sum after each
+       configuration in .ci/run. The work-tree run of this version took 9360 s in 65
+       runs, over the 6000 s aimed at, and is listed as open (ci_time).
+   * - R12
+     - The noise estimate was 0.946 pA against the 1 pA limit, with 0.88 pA from the
+       integrating loop.
+     - serious
+     - The shared half is doubled with a 1:2 mirror, the folding sources (w=0.5 l=12)
+       and output mirrors (w=0.5 l=16) run at low gm/I, C_L is 1.26 pF, and the
+       inputs carry 0.9 uA. doc/noise.rst keeps the trade.
+     - noise on the extracted core. 0.566 pA at tt and 0.552 pA at slow (loop term
+       0.494 and 0.466 pA). Power is 17.1 uW at tt.
+   * - R13
+     - signoff looks for subcircuits only in a cell's own files, so tia_core as a
+       listed cell could not be read once it had a layout.
+     - serious
+     - tia_core's [[cell]] entry in both configurations lists ip/tia_core.spice,
+       ip/tia_ota.spice and ip/tia_int.spice.
+     - `signoff extract signoff/tia_core.toml tia_core` and the lvs check, which
+       match.
+   * - R14
+     - A channel's reading carried 0.2 to 0.4% of its previous frame's current change.
+       The hold plate still held the last frame's level when smp rose, and its charge
+       was not removed from int by the clamp release.
+     - moderate
+     - tia_sh takes the plate to vcm for about 0.9 us after smp rises before it joins
+       int. The fall of smp is not delayed, so the window stays 80 us.
+     - crosstalk prints memory_pct for every channel. It is at most 0.020% at tt,
+       0.042% at slow and 0.018% at fast.
+   * - R15
+     - The planned input order could not be drawn on one shared tail strip.
+     - moderate
+     - Four fingers of w=2.5 a half in drain-sharing pairs, with eight for the doubled
+       shared half: D 11 22 SS SS 33 44 44 33 SS SS 22 11 D.
+     - lvs of tia_core, which matches.
+   * - R16
+     - A closed-loop response gives only a bound on the phase margin of the drawn
+       core.
+     - moderate
+     - benches/core.sp with tools/core_bench.py moves each channel's input gates in
+       the extracted netlist onto a probe node and runs the double injection, reset
+       and integrating. The netlist edit has tests (tests/test_core_bench.py).
+     - core_stability. The smallest margin of the four loops is 72.8 degrees at tt,
+       66.9 at slow and 72.3 at fast, all in the reset state. The first drawn core
+       gave 59.6 degrees at slow (doc/failures.rst).
+   * - R17
+     - A layout fault of 0.1 fF may not move the crosstalk figure enough to be caught.
+     - moderate
+     - tests/faults/layout_unshielded_sum.patch runs the summing node of channel 2
+       beside the int line of channel 1 without its shield, which adds 0.70 fF.
+     - the fault layout_unshielded_sum, which must fail spec:crosstalk. A crosstalk
+       run at tt with the patch applied gave 1.78% (a scratch copy of an earlier
+       version of the layout).
+

@@ -244,7 +244,10 @@ Extracted core
 --------------
 
 The drawn core adds capacitance on the summing node, which lowers beta. Only the loop
-and in-band terms grow with it, roughly as the square root of C_sum. Scaling the tt terms
-above that way, the estimate reaches the 0.8 pA bound for the extracted core only when
-C_sum about doubles from its 1.20 pF, so the drawn core has ample room. The reset-state
-margin (69 degrees at slow) is the tighter constraint on the drawn core's parasitics.
+and in-band terms grow with it, roughly as the square root of C_sum. With tia_core
+extracted from its layout (capacitance only) and Cint drawn at 39 fF, the work-tree
+`signoff run signoff/dipico_tia.toml` of this version gives 0.566 pA at tt and
+0.552 pA at slow, with C_sum at 1.226 pF and a loop term of 0.494 and 0.466 pA. The
+reset-state margin was the tighter constraint on the drawn core: the folding-node wiring
+first cost it 10 degrees at slow (doc/failures.rst), and the core now gives 66.9
+degrees there (`signoff run signoff/tia_core.toml`).

@@ -17,7 +17,7 @@ CLAMP_READ_US = 16.0
 HELD_READ_US = 101.0
 ZERO_FRAME = 1
 SIGNAL_FRAME = 2
-SOURCE = "schematic, tt, benches/frame.sp"
+SOURCE = "extracted core, tt, benches/frame.sp"
 
 
 class FrameError(Exception):

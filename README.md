@@ -6,7 +6,8 @@ the oxidation current on a 40 fF MIM capacitor for 80 us of every 100 us frame, 
 gives 1.95 mV/pA at its sampled output (full scale 250 pA). The four integrators share
 one folded-cascode OTA half at vcm (the half-shared OTA), and each output is read through
 a correlated double sampling hold and an NMOS source follower. A small synthesised
-sequencer makes the reset, clamp and sample phases from a 1 MHz clock.
+sequencer makes the reset, clamp and sample phases from a 1 MHz clock. The OTA and the
+four integrators (tia_core, 30652 um2) are drawn in Magic by layout/tia_core.tcl.
 
 ```
  vdd ──────────────────────────────────────────────────────────────────────────────
@@ -24,58 +25,67 @@ sequencer makes the reset, clamp and sample phases from a 1 MHz clock.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with estimated
-wire loads and junction areas, from the bench named in the last column, run by
-`signoff run signoff/dipico_tia.toml`. The supply-rejection figures are from the
-clean-clone `.ci/run` of this version, the others from the work-tree run with the same
-circuits. The limits are the specification's, and the verdict of that run is SIGNOFF
-OPEN.
+Every figure below comes from the work-tree runs of `signoff run
+signoff/tia_core.toml` and `signoff run signoff/dipico_tia.toml` on this version, from
+the bench named in the last column. Rows whose netlist is the extracted core simulate
+tia_core from its drawn layout (capacitance only) with the other blocks as schematics,
+which carry junction areas and estimated wire loads. The limits are the
+specification's. tia_core.toml ends in SIGNOFF PASS, and dipico_tia.toml in SIGNOFF
+OPEN with only the model's and the flow's rows open.
 
-| Row | Limit | Result | Where | Bench |
-|---|---|---|---|---|
-| function_typical | at most 5% | 2.94% | tt | frame |
-| function | at most 20% | 16.6% | worst of three, slow (tt 2.94%, fast 14.7%) | frame |
-| gain_min | at least 1.6 mV/pA | 1.678 mV/pA | slow | gain |
-| gain_max | at most 2.4 mV/pA | 2.288 mV/pA | fast (tt 1.953 mV/pA) | gain |
-| crosstalk | at most 0.5% | 0.277% | slow (tt 0.128%) | crosstalk |
-| psr_1k | at most 1 mV | 0.398 mV | slow (tt 0.271 mV) | psr_1k |
-| psr_10k | at most 1 mV | 0.892 mV | slow, ripple phase 270 (tt 0.542 mV) | psr_10k |
-| leakage | at most 1 pA | 0.241 pA | fast | leakage |
-| offset_ch1 to offset_ch4 | sigma at most 5 mV | 1.60 to 1.82 mV | tt, 30 samples | offset |
-| noise (estimate) | at most 1 pA rms | 0.946 pA rms | tt (slow 0.911) | noise |
-| power | at most 20 uW | 12.45 uW | tt | frame |
-| stability_reset | at least 60 deg | 75.7 deg | slow | stability |
-| stability_integrate | at least 60 deg | 89.4 deg | tt | stability |
-| startup | at most 100 us | 28.3 us | slow | startup |
-| linearity (stretch) | at most 0.5% FS | 0.056% FS | tt | linearity |
-| noise_stretch (stretch) | at most 0.5 pA rms | 0.946 pA rms, missed | tt | noise |
-| model_gain | at most 3% | not built | | |
-| logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | Icarus, RTL and gate netlist | logic |
-| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | | not built | | |
+| Row | Limit | Result | Where | Netlist | Bench |
+|---|---|---|---|---|---|
+| function_typical | at most 5% | 2.63% | tt | extracted core | frame |
+| function | at most 20% | 15.9% | worst of three, slow | extracted core | frame |
+| gain_min | at least 1.6 mV/pA | 1.685 mV/pA | slow | extracted core | gain |
+| gain_max | at most 2.4 mV/pA | 2.283 mV/pA | fast (tt 1.954 mV/pA) | extracted core | gain |
+| crosstalk | at most 0.5% | 0.056% | fast (tt 0.044%) | extracted core | crosstalk |
+| psr_1k | at most 1 mV | 0.270 mV | fast | extracted core | psr_1k |
+| psr_10k | at most 1 mV | 0.551 mV | fast, ripple phase 90 | extracted core | psr_10k |
+| leakage | at most 1 pA | 0.244 pA | fast | extracted core | leakage |
+| offset_ch1 to offset_ch4 | sigma at most 5 mV | 0.70 to 1.06 mV | tt, 30 samples | extracted core | offset |
+| noise (estimate) | at most 1 pA rms | 0.566 pA rms | tt (slow 0.552) | extracted core | noise |
+| power | at most 20 uW | 17.1 uW | tt | extracted core | frame |
+| stability_reset | at least 60 deg | 69.4 deg | slow | schematic | stability |
+| stability_integrate | at least 60 deg | 89.4 deg | tt | schematic | stability |
+| core_stability | at least 60 deg | 66.9 deg | slow | extracted core | core |
+| startup | at most 100 us | 28.5 us | slow | schematic | startup |
+| linearity (stretch) | at most 0.5% FS | 0.021% FS | tt | extracted core | linearity |
+| noise_stretch (stretch) | at most 0.5 pA rms | 0.566 pA rms, missed | tt | extracted core | noise |
+| model_gain | at most 3% | not built | | | |
+| logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | Icarus | RTL and gate netlist | logic |
+| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | | not built | | | |
 
-Rows that are not met, and parts that are not built yet, are listed with their reasons in
-[signoff/pending](signoff/pending).
+Rows that are not met, parts that are not built yet and figures of the plan that are
+still short are listed with their reasons in [signoff/pending](signoff/pending).
+doc/datasheet.md gives the other figures, doc/crossings.rst the crossings that the
+ranges allow, and doc/mismatch.rst the mismatch sweeps.
 
 ## Use
 
-The project needs the tools of this machine's kind (ngspice, Yosys, Icarus Verilog and
-the SKY130 PDK under `PDK_ROOT`) and `signoff`, the sign-off command. The last line that
-`signoff` prints is its verdict, and only SIGNOFF PASS is signed off.
+The project needs the tools of this machine's kind (ngspice, Yosys, Icarus Verilog, Magic,
+KLayout and the SKY130 PDK under `PDK_ROOT`) and `signoff`, the sign-off command. The last
+line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off.
 
 Set-up:
 
     python3 -m pip install pytest matplotlib
     make
 
+`make` synthesises the sequencer and draws tia_core into `build/tia_core.gds`.
+
 Run the whole macro at typical and plot its outputs to `build/frame.png`:
 
     make frame
 
-Run what CI runs (the tests and `signoff run` on `signoff/dipico_tia.toml`):
+Run what CI runs (the tests and `signoff run` on both configurations):
 
     make check
 
 `make test` runs the tests alone. `.ci/run` does all of the above on a clean clone.
+`make crossings` and `make mismatch` run the sweeps that stay outside CI (see
+doc/crossings.rst and doc/mismatch.rst), and `make layout-png` redraws
+doc/tia_core_layout.png from the layout.
 
 ## Ports
 
@@ -111,8 +121,9 @@ The fall of phi_smp is not used.
 |---|---|
 | ip/ | one SPICE subcircuit a block |
 | rtl/ | tia_seq.sv |
-| benches/ | ngspice testbenches, one for each group of rows |
-| tools/ | synthesis script, gate-netlist converter, frame plot, CI timing report |
-| signoff/ | configuration, the copied limits, the pending list |
+| layout/ | tia_core.tcl, the Magic script that draws the core |
+| benches/ | ngspice testbenches, one for each group of rows, and the crossing corners |
+| tools/ | synthesis script, gate-netlist converter, core loop bench, frame plot, layout plot, CI timing report |
+| signoff/ | configurations, the copied limits, the pending list |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design failures |
+| doc/ | datasheet, design review, design failures, noise, crossings, mismatch, plots |

@@ -5,10 +5,14 @@ dipico-tia converts four electrode currents of 0 to 250 pA into sampled voltages
 of a half-shared folded-cascode OTA, followed by a correlated double sampling hold and an
 NMOS source follower. Frames last 100 us, of which exactly 80 us are integrated.
 
-Every figure below is from the schematic, with estimated wire loads and junction areas,
-simulated by `signoff run signoff/dipico_tia.toml` (bench named in each row) unless a
-row says otherwise. No figure comes from a drawn or extracted layout yet, and the
-real-number model is not built yet.
+The four integrators and the shared OTA (tia_core) are drawn in Magic. Unless a row
+says otherwise, every figure below comes from the work-tree run of
+`signoff run signoff/dipico_tia.toml` on this version, with tia_core simulated from its
+extracted netlist (capacitance only) and tia_ref, tia_bias and tia_sh from their
+schematics with junction areas and estimated wire loads. The stability rows use the
+schematic halves, because their probe needs the input gates on a node of their own,
+and core_stability repeats them on the extracted core (`signoff run
+signoff/tia_core.toml`). The real-number model is not built yet.
 
 ## Operating conditions
 
@@ -26,49 +30,51 @@ Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, R and C high), fast (ff, 1.98 
 
 ## Characteristics
 
-| Row | Limit | Result | Where | Bench |
-|---|---|---|---|---|
-| function_typical | at most 5% | 2.94% | tt | frame |
-| function | at most 20% | 16.6% | worst of three, slow (tt 2.94%, fast 14.7%) | frame |
-| gain_min | at least 1.6 mV/pA | 1.678 mV/pA | slow | gain |
-| gain_max | at most 2.4 mV/pA | 2.288 mV/pA | fast (tt 1.953 mV/pA) | gain |
-| crosstalk | at most 0.5% | 0.277% | slow (tt 0.128%) | crosstalk |
-| psr_1k | at most 1 mV | 0.398 mV | slow (tt 0.271 mV) | psr_1k |
-| psr_10k | at most 1 mV | 0.892 mV | slow, ripple phase 270 (tt 0.542 mV) | psr_10k |
-| leakage | at most 1 pA | 0.241 pA | fast | leakage |
-| offset_ch1 to offset_ch4 | sigma at most 5 mV | 1.60 to 1.82 mV | tt, 30 samples | offset |
-| noise (estimate) | at most 1 pA rms | 0.946 pA rms | tt (slow 0.911) | noise |
-| power | at most 20 uW | 12.45 uW | tt | frame |
-| stability_reset | at least 60 deg | 75.7 deg | slow | stability |
-| stability_integrate | at least 60 deg | 89.4 deg | tt | stability |
-| startup | at most 100 us | 28.3 us | slow | startup |
-| linearity (stretch) | at most 0.5% FS | 0.056% FS | tt | linearity |
-| noise_stretch (stretch) | at most 0.5 pA rms | 0.946 pA rms, missed | tt | noise |
-| model_gain | at most 3% | not built | | |
-| logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | Icarus, RTL and gate netlist | logic |
-| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | | not built | | |
+| Row | Limit | Result | Where | Bench | Netlist |
+|---|---|---|---|---|---|
+| function_typical | at most 5% | 2.63% | tt | frame | extracted core |
+| function | at most 20% | 15.9% | worst of three, slow (tt 2.63%, fast 14.3%) | frame | extracted core |
+| gain_min | at least 1.6 mV/pA | 1.685 mV/pA | slow | gain | extracted core |
+| gain_max | at most 2.4 mV/pA | 2.283 mV/pA | fast (tt 1.954 mV/pA) | gain | extracted core |
+| crosstalk | at most 0.5% | 0.056% | fast (tt 0.044%, slow 0.012%) | crosstalk | extracted core |
+| psr_1k | at most 1 mV | 0.270 mV | fast (tt 0.230 mV, slow 0.222 mV) | psr_1k | extracted core |
+| psr_10k | at most 1 mV | 0.551 mV | fast, ripple phase 90 (tt 0.502 mV, slow 0.460 mV) | psr_10k | extracted core |
+| leakage | at most 1 pA | 0.244 pA | fast | leakage | extracted core |
+| offset_ch1 to offset_ch4 | sigma at most 5 mV | 0.70 to 1.06 mV | tt, 30 samples | offset | extracted core |
+| noise (estimate) | at most 1 pA rms | 0.566 pA rms | tt (slow 0.552) | noise | extracted core |
+| power | at most 20 uW | 17.1 uW | tt | frame | extracted core |
+| stability_reset | at least 60 deg | 69.4 deg | slow | stability | schematic |
+| stability_integrate | at least 60 deg | 89.4 deg | tt | stability | schematic |
+| core_stability | at least 60 deg | 66.9 deg | slow, reset (tt 72.8, fast 72.3) | core | extracted core |
+| startup | at most 100 us | 28.5 us | slow | startup | schematic |
+| linearity (stretch) | at most 0.5% FS | 0.021% FS | tt | linearity | extracted core |
+| noise_stretch (stretch) | at most 0.5 pA rms | 0.566 pA rms, missed | tt | noise | extracted core |
+| model_gain | at most 3% | not built | | | |
+| logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | Icarus, RTL and gate netlist | logic | |
+| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | | not built | | | |
 
 ## Noise estimate
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate. It is the
 root sum of squares of the terms below, each from `.noise` of the tracking or clamping
-state or from kT/C of a measured capacitor, referred to the input (benches/noise.sp).
+state or from kT/C of a measured capacitor, referred to the input (benches/noise.sp, on
+the extracted core). doc/noise.rst describes the design behind them.
 
 | Term (pA rms) | tt | slow |
 |---|---|---|
-| Integrating loop, wideband, two samples (loop_pa) | 0.882 | 0.831 |
-| In-band after CDS, 80 us window to 5 kHz (inband_pa) | 0.276 | 0.286 |
-| kT/C of the sample switch (ktc_sample_pa) | 0.140 | 0.145 |
-| Follower and sink, two reads (follower_pa) | 0.125 | 0.174 |
-| kT/C of the clamp (ktc_clamp_pa) | 0.072 | 0.075 |
-| Reset term left after 9 us of settling (reset_residual_pa) | 0.006 | 0.018 |
-| Estimate (in_rms_pa) | 0.946 | 0.911 |
-| Reset term without CDS, for reference (reset_full_pa) | 0.877 | 0.837 |
+| Integrating loop, wideband, two samples (loop_pa) | 0.494 | 0.466 |
+| In-band after CDS, 80 us window to 5 kHz (inband_pa) | 0.200 | 0.204 |
+| kT/C of the sample switch (ktc_sample_pa) | 0.136 | 0.141 |
+| Follower and sink, two reads (follower_pa) | 0.110 | 0.134 |
+| kT/C of the clamp (ktc_clamp_pa) | 0.070 | 0.073 |
+| Reset term left after 9 us of settling (reset_residual_pa) | 0.031 | 0.054 |
+| Estimate (in_rms_pa) | 0.566 | 0.552 |
+| Reset term without CDS, for reference (reset_full_pa) | 0.891 | 0.850 |
 
-The integrating loop's wideband noise dominates. About half of it comes from the
-shared half, which every channel sees in series with its own input.
+The summing node carries 1.226 pF at tt, and the integrating loop settles with a time
+constant of 2.7 us at tt and 3.3 us at slow.
 
-## Overrange
+## Overrange and memory
 
 A channel driven outside 0 to 250 pA moves the shared tail and so the other channels.
 The largest change of any other channel's sampled output, with channel 1 overranged and
@@ -76,26 +82,38 @@ the other channels at 125 pA (benches/crosstalk.sp):
 
 | Channel 1 | tt | slow | fast |
 |---|---|---|---|
-| 500 pA | 0.45 mV | 1.03 mV | 0.43 mV |
-| 2.5 nA | 27.0 mV | 22.2 mV | 36.1 mV |
-| -250 pA | 0.80 mV | 2.16 mV | 1.08 mV |
+| 500 pA | 0.05 mV | 0.10 mV | 0.75 mV |
+| 2.5 nA | 26.2 mV | 25.1 mV | 35.7 mV |
+| -250 pA | 0.82 mV | 4.45 mV | 3.94 mV |
 
-Further figures of the same run: the open-loop gain over the swing is 77.5 to 78.5 dB at
-tt, 72.1 to 74.0 dB at slow and 80.1 to 81.0 dB at fast (stability), the reference
-gives 99 nA at tt, 78 nA at slow and 126 nA at fast (startup), and the supply current is
-6.92 uA at tt, 5.15 uA at slow and 9.02 uA at fast (frame).
+A reading carries at most 0.020% (tt), 0.042% (slow) and 0.018% (fast) of the previous
+frame's current change (memory_pct of the same bench, the second frame after a 200 pA
+step against the first).
+
+Further figures of the same run: the open-loop gain over the swing is at least
+83.9 dB at tt, 80.1 dB at slow and 85.5 dB at fast (stability), the reference gives
+99 nA at tt, 78 nA at slow and 126 nA at fast (startup), and the macro draws 17.1 uW
+at tt, 11.5 uW at slow and 25.0 uW at fast (frame). doc/crossings.rst gives the
+figures at the crossings that the ranges allow, and doc/mismatch.rst crosstalk, gain
+and supply rejection over mismatch.
 
 ## Curves
 
 ![Sampled outputs of the four channels at tt](frame.png)
 
 The four outputs over three frames, the third with 40, 100, 170 and 240 pA on channels
-1 to 4 (schematic, tt, benches/frame.sp, plotted by tools/plot_frame.py).
+1 to 4 (extracted core, tt, the frame bench of the work-tree signoff run, plotted by
+tools/plot_frame.py).
 
 ## Area
 
-The core is not drawn yet. The capacitors set most of the area: per channel Cint
-(20 um2), C_L (262 um2), the shift capacitor (7.6 um2), the hold capacitor (100 um2)
-and the plate capacitor (25 um2), about 415 um2, or 1660 um2 for four channels, summed
-from the drawn MIM sizes with no spacing. The area of the drawn core will replace this
-estimate.
+The drawn core (tia_core: the half-shared OTA, four Cint, four C_L with their reset
+switches and start-level capacitors) is 30652 um2, as `signoff run
+signoff/tia_core.toml` reports it (tia_core.area_um2). The other blocks are not drawn.
+Their capacitors set most of their area: per channel the hold capacitor (100 um2) and
+the plate capacitor (25 um2), about 500 um2 for four channels, summed from the MIM sizes
+with no spacing. The sequencer's area waits for the stock flow.
+
+![Layout of tia_core](tia_core_layout.png)
+
+The core drawn by layout/tia_core.tcl (`make layout-png`).
