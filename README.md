@@ -109,7 +109,7 @@ outputs follow each request edge by about 2.5 us. Times are from the rise of phi
 |---|---|---|
 | rst | +2.5 to +6.5 us | T-switch closed, Cint shorted, OTA at unity gain |
 | mid | except +1.5 to +7.5 us | T-switch middle node tied to vcm |
-| smp | +8.5 to +96.5 us, 88 cycles | hold capacitor tracks int |
+| smp | +8.5 to +96.5 us, 88 cycles | hold capacitor tracks int, after its plate is taken to vcm for about 0.9 us |
 | cds | +8.5 to +16.5 us, 8 cycles | follower side of the hold capacitor clamped to vcm |
 
 The window runs from the fall of cds to the fall of smp and is exactly 80 clock cycles.
