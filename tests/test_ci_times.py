@@ -48,10 +48,20 @@ def test_main_prints_each_bench(tmp_path):
     assert "4.0 time steps per second" in done.stdout
 
 
-def test_main_fails_without_frame(tmp_path):
+def test_main_fails_without_frame_at_tt(tmp_path):
     make_run(tmp_path, "gain", "tt", 30)
+    make_run(tmp_path, "frame", "slow", 500, "time_points = 1000\nTransient analysis time = 250\n")
     done = subprocess.run([sys.executable, SCRIPT, tmp_path], capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_configuration_without_frame_bench(tmp_path):
+    make_run(tmp_path, "core", "tt", 160)
+    make_run(tmp_path, "core", "slow", 150)
+    done = subprocess.run([sys.executable, SCRIPT, tmp_path], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "all benches: 310 s in 2 runs" in done.stdout
+    assert "not in this configuration" in done.stdout
 
 
 def test_main_fails_on_missing_folder(tmp_path):

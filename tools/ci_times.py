@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Prints the wall time of every bench run under a sign-off output folder, their sum, and
-the frame bench's transient time steps per second."""
+"""Prints the wall time of every bench run under a sign-off output folder, their sum and,
+where the configuration has a frame bench, its transient time steps per second."""
 
 import re
 import sys
@@ -43,6 +43,9 @@ def main(root):
         total += seconds
         print(f"bench {folder.parent.name} {folder.name}: {seconds:.0f} s")
     print(f"all benches: {total:.0f} s in {len(runs)} runs")
+    if not any(folder.parent.name == "frame" for folder in runs):
+        print("frame bench: not in this configuration")
+        return
     frames = [folder for folder in runs if folder.parent.name == "frame" and folder.name == "tt"]
     if len(frames) != 1:
         raise ValueError(f"{root}: no frame run at tt")
