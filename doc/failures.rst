@@ -280,3 +280,13 @@ fast    72.33
 ======  ==========================
 
 The mirror node xota_mir was left as drawn and still has 128 fF to vss.
+
+Supply-rejection reference under mismatch
+-----------------------------------------
+
+The supply-rejection benches read every frame against a ripple-free copy of the analog
+top in the same deck. Over 10 mismatch samples at tt (`make mismatch`, extracted core)
+psr_10k gave 2.9 to 25.9 mV, because each copy draws its own mismatch and the reading
+holds the difference of their offsets. The nominal runs are not affected, since both
+copies are then equal. The fix, a reference transient of the same sample with the
+ripple at zero, is not made yet and is listed in signoff/pending.
