@@ -138,8 +138,9 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        mid, smp and cds from bench phases through the macro's own buf_4 line drivers
        on the bench's vdd.
      - tools/ci_times.py prints every bench's time and their sum after each
-       configuration in .ci/run. The work-tree run of this version took 9360 s in 65
-       runs, over the 6000 s aimed at, and is listed as open (ci_time).
+       configuration in .ci/run. The clean-clone .ci/run of this version took 2574 s
+       on 8 cores, with 9725 s of bench time in 65 runs for dipico_tia.toml, over the
+       20 minutes and 6000 s aimed at, and is listed as open (ci_time).
    * - R12
      - The noise estimate was 0.946 pA against the 1 pA limit, with 0.88 pA from the
        integrating loop.
