@@ -183,6 +183,12 @@ gives 0.322% (channel 1 in channel 2's frames) and the schematic 0.252%. What re
 is the frame-to-frame memory of R14, which the extra load on int and el lengthens.
 With the faster loop's device list the extracted core gives 0.105% at tt and 0.250%
 at slow in the same bench.
+
+Every crosstalk figure of this note comes from the first cut's crosstalk bench, whose
+victims had been stepped just before their aggressor's frames (design review, R9). The
+bench of this version holds every victim constant for three frames and gives 0.044% at
+tt, 0.012% at slow and 0.056% at fast on the extracted core.
+
 Supply rejection lost to a slower loop
 --------------------------------------
 
