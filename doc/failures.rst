@@ -114,6 +114,7 @@ errors.
 
 The benches that read sub-mV differences now set reltol to 1e-4. The same run at slow
 then gave pairs from 0.0246 to 0.0253% and took 11% longer.
+
 Summing node coupled to its own output through the capacitor contact
 --------------------------------------------------------------------
 
