@@ -34,12 +34,38 @@ one sample agree within 0.82%.
 Crosstalk
 ---------
 
-The first run of the crosstalk samples shared the machine with a sign-off run, and 8
-of its 10 samples ran past the bench's time limit of that version (15 minutes), so
-only samples 2 and 7 gave figures. They read 0.047% and 0.046% (worst_pct), with
-memory_pct at 0.029% and 0.018%, against 0.044% and 0.020% nominal. A second run of
-all ten samples was started for this record; its result is in build/mismatch/ of the
-working tree and is not yet entered here.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - 10 samples
+   * - worst_pct, worst of the twelve pairs (%)
+     - 0.044
+     - 0.017 to 0.061
+   * - pair_spread_pct (%)
+     - 0.003
+     - 0.004 to 0.044
+   * - memory_pct (%)
+     - 0.020
+     - 0.012 to 0.037
+   * - other channels' move, channel 1 at 500 pA (mV)
+     - 0.05
+     - 0.06 to 0.31
+   * - the same at 2.5 nA (mV)
+     - 26.2
+     - 22.7 to 32.8
+   * - the same at -250 pA (mV)
+     - 0.82
+     - 1.20 to 4.50
+
+Every sample stays within 0.061% against the 0.5% limit. Under mismatch the twelve
+pairs no longer agree, because the coupling through the shared tail no longer
+cancels, and the overrange figures grow as the design review's R7 expects. These
+figures are from a second run (`signoff sim signoff/dipico_tia.toml crosstalk --corner
+tt --samples 10 --out build/mm_crosstalk`). In the first run of `make mismatch`, 8 of
+the 10 samples ran past the time limit of that version (15 minutes) while a sign-off run
+shared the machine.
 
 Supply rejection
 ----------------
