@@ -94,8 +94,8 @@ Further figures of the same run: the open-loop gain over the swing is at least
 83.9 dB at tt, 80.1 dB at slow and 85.5 dB at fast (stability), the reference gives
 99 nA at tt, 78 nA at slow and 126 nA at fast (startup), and the macro draws 17.1 uW
 at tt, 11.5 uW at slow and 25.0 uW at fast (frame). doc/crossings.rst gives the
-figures at the crossings that the ranges allow, and doc/mismatch.rst crosstalk, gain
-and supply rejection over mismatch.
+figures at the crossings that the ranges allow, and doc/mismatch.rst crosstalk and
+gain over 10 mismatch samples.
 
 ## Curves
 
