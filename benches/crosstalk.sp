@@ -1,16 +1,17 @@
 crosstalk between channels, frame memory and overrange aggressors
 * Frame n starts at 20 us + n x 100 us, phases from the bench, and every current change
-* falls 1 us into a frame. Victims sit at 125 pA. Channel a is the aggressor in frames
-* 6a - 4 to 6a - 2: 25 pA, then 225 pA twice. It returns to 125 pA in the next frame,
-* and the next aggressor starts three frames later, so every victim has been constant
-* for three frames when it is read. The second 225 pA frame against the first gives the
-* aggressor's memory of its own step. Frame 26 is the base of the overrange cases, where
-* channel 1 drives 500 pA, 2.5 nA and -250 pA in frames 27 to 29.
+* falls 1 us into a frame. Every channel converts 25 pA from frame 0. Channel a steps to
+* 225 pA in frame 4a - 1 and stays there: frame 4a - 2 is its low frame, 4a - 1 its high
+* frame and 4a its second high frame. The next aggressor's low frame comes three frames
+* after the step, so a victim read has been constant for three frames, or since frame 0.
+* The second 225 pA frame against the first gives the aggressor's memory of its own step.
+* Frame 16 is the base of the overrange cases, where channel 4 drives 500 pA, 2.5 nA and
+* -250 pA in frames 17 to 19.
 
 .include ../ip/tia_afe.spice
 .include phases.inc
 
-Vsup vsup 0 pwl(0 0 10u {vdd})
+Vsup vsup 0 pwl(0 0 1u {vdd})
 Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
@@ -18,11 +19,11 @@ Rcm vcm_src vcm 10k
 XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
 
 * electrodes
-Iel1 el1 0 pwl(0 0 20u 0 21u 25p 320u 25p 321u 225p 520u 225p 521u 125p
-+ 2720u 125p 2721u 500p 2820u 500p 2821u 2500p 2920u 2500p 2921u -250p)
-Iel2 el2 0 pwl(0 0 20u 0 21u 125p 520u 125p 521u 25p 920u 25p 921u 225p 1120u 225p 1121u 125p)
-Iel3 el3 0 pwl(0 0 20u 0 21u 125p 1120u 125p 1121u 25p 1520u 25p 1521u 225p 1720u 225p 1721u 125p)
-Iel4 el4 0 pwl(0 0 20u 0 21u 125p 1720u 125p 1721u 25p 2120u 25p 2121u 225p 2320u 225p 2321u 125p)
+Iel1 el1 0 pwl(0 0 20u 0 21u 25p 320u 25p 321u 225p)
+Iel2 el2 0 pwl(0 0 20u 0 21u 25p 720u 25p 721u 225p)
+Iel3 el3 0 pwl(0 0 20u 0 21u 25p 1120u 25p 1121u 225p)
+Iel4 el4 0 pwl(0 0 20u 0 21u 25p 1520u 25p 1521u 225p
++ 1720u 225p 1721u 500p 1820u 500p 1821u 2500p 1920u 2500p 1921u -250p)
 Ce1 el1 0 1p
 Ce2 el2 0 1p
 Ce3 el3 0 1p
@@ -33,20 +34,22 @@ Cl3 out3 0 2p
 Cl4 out4 0 2p
 
 * reltol is tightened because the default 1e-3 left errors of up to 1 mV on the floating
-* hold nodes at slow, which moved single pairs by 0.03%.
+* hold nodes at slow, which moved single pairs by 0.03%. A maximum step above 0.1 us does
+* the same. The supply rises in 1 us, because at this reltol a 10 us ramp spends minutes
+* in picosecond steps while the supply is still below a threshold voltage.
 .options gmin=1e-15 klu reltol=1e-4
 .control
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4
-tran 0.1u 3022u
+tran 0.1u 2022u
 
-* sampled step of every channel in frames 1 to 29
+* sampled step of every channel in frames 1 to 19
 * A failed meas keeps the value it had, so each one starts from a sentinel.
-let sampled = vector(120)
+let sampled = vector(80)
 let missing = 0
 let frame = 1
-while frame <= 29
+while frame <= 19
   let t_clamp = 36e-6 + 100e-6*frame
   let t_held = 121e-6 + 100e-6*frame
   foreach ch 1 2 3 4
@@ -71,7 +74,7 @@ let worst = 0
 let least = 100
 let memory_worst = 0
 foreach aggressor 1 2 3 4
-  let low = 4*(6*$aggressor - 4)
+  let low = 4*(4*$aggressor - 2)
   let high = low + 4
   let second = low + 8
   let driven = sampled[high + $aggressor - 1] - sampled[low + $aggressor - 1]
@@ -93,21 +96,21 @@ echo "pair_spread_pct = $&pair_spread_pct"
 echo "memory_pct = $&memory_worst"
 echo "worst_pct = $&worst"
 
-* overrange on channel 1 against frame 26
-let base = 4*26
-foreach case 27 28 29
+* overrange on channel 4 against frame 16
+let base = 4*16
+foreach case 17 18 19
   let moved_mv = 0
-  foreach victim 2 3 4
+  foreach victim 1 2 3
     let shift = 1e3*abs(sampled[4*$case + $victim - 1] - sampled[base + $victim - 1])
     let moved_mv = max(moved_mv, shift)
   end
-  if $case = 27
+  if $case = 17
     echo "overrange_500p_mv = $&moved_mv"
   end
-  if $case = 28
+  if $case = 18
     echo "overrange_2500p_mv = $&moved_mv"
   end
-  if $case = 29
+  if $case = 19
     echo "overrange_minus250p_mv = $&moved_mv"
   end
 end

@@ -6,7 +6,7 @@ linearity of channel 1 from 0 to 250 pA
 .include ../ip/tia_afe.spice
 .include phases.inc
 
-Vsup vsup 0 pwl(0 0 10u {vdd})
+Vsup vsup 0 pwl(0 0 1u {vdd})
 Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
@@ -27,6 +27,8 @@ Cl2 out2 0 2p
 Cl3 out3 0 2p
 Cl4 out4 0 2p
 
+* The supply rises in 1 us, because at reltol 1e-4 a 10 us ramp spends minutes in
+* picosecond steps while the supply is still below a threshold voltage.
 .options gmin=1e-15 klu reltol=1e-4
 .control
 set num_threads=1

@@ -3,7 +3,9 @@ electrode potential against vcm while integrating at zero current
 
 .include phases.inc
 
-Vsup vsup 0 pwl(0 0 10u {vdd})
+* The supply rises in 1 us, because a 10 us ramp can cost the solver minutes of
+* small steps while the supply is below a threshold voltage.
+Vsup vsup 0 pwl(0 0 1u {vdd})
 Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
