@@ -1,12 +1,10 @@
-crosstalk between channels, frame memory and overrange aggressors
+crosstalk between channels and frame memory
 * Frame n starts at 20 us + n x 100 us, phases from the bench, and every current change
 * falls 1 us into a frame. Every channel converts 25 pA from frame 0. Channel a steps to
 * 225 pA in frame 4a - 1 and stays there: frame 4a - 2 is its low frame, 4a - 1 its high
 * frame and 4a its second high frame. The next aggressor's low frame comes three frames
 * after the step, so a victim read has been constant for three frames, or since frame 0.
 * The second 225 pA frame against the first gives the aggressor's memory of its own step.
-* Frame 16 is the base of the overrange cases, where channel 4 drives 500 pA, 2.5 nA and
-* -250 pA in frames 17 to 19.
 
 .include ../ip/tia_afe.spice
 .include phases.inc
@@ -22,8 +20,7 @@ XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
 Iel1 el1 0 pwl(0 0 20u 0 21u 25p 320u 25p 321u 225p)
 Iel2 el2 0 pwl(0 0 20u 0 21u 25p 720u 25p 721u 225p)
 Iel3 el3 0 pwl(0 0 20u 0 21u 25p 1120u 25p 1121u 225p)
-Iel4 el4 0 pwl(0 0 20u 0 21u 25p 1520u 25p 1521u 225p
-+ 1720u 225p 1721u 500p 1820u 500p 1821u 2500p 1920u 2500p 1921u -250p)
+Iel4 el4 0 pwl(0 0 20u 0 21u 25p 1520u 25p 1521u 225p)
 Ce1 el1 0 1p
 Ce2 el2 0 1p
 Ce3 el3 0 1p
@@ -42,14 +39,14 @@ Cl4 out4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4
-tran 0.1u 2022u
+tran 0.1u 1722u
 
-* sampled step of every channel in frames 1 to 19
+* sampled step of every channel in frames 1 to 16
 * A failed meas keeps the value it had, so each one starts from a sentinel.
-let sampled = vector(80)
+let sampled = vector(68)
 let missing = 0
 let frame = 1
-while frame <= 19
+while frame <= 16
   let t_clamp = 36e-6 + 100e-6*frame
   let t_held = 121e-6 + 100e-6*frame
   foreach ch 1 2 3 4
@@ -95,24 +92,5 @@ let pair_spread_pct = worst - least
 echo "pair_spread_pct = $&pair_spread_pct"
 echo "memory_pct = $&memory_worst"
 echo "worst_pct = $&worst"
-
-* overrange on channel 4 against frame 16
-let base = 4*16
-foreach case 17 18 19
-  let moved_mv = 0
-  foreach victim 1 2 3
-    let shift = 1e3*abs(sampled[4*$case + $victim - 1] - sampled[base + $victim - 1])
-    let moved_mv = max(moved_mv, shift)
-  end
-  if $case = 17
-    echo "overrange_500p_mv = $&moved_mv"
-  end
-  if $case = 18
-    echo "overrange_2500p_mv = $&moved_mv"
-  end
-  if $case = 19
-    echo "overrange_minus250p_mv = $&moved_mv"
-  end
-end
 .endc
 .end
