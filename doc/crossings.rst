@@ -37,7 +37,9 @@ crossings` runs `signoff sim benches/crossings.toml BENCH --corner CORNER` for t
 benches startup, stability, sh, gain, leakage and noise, and keeps every log in
 build/crossings/. The figures below are from that run of this version. gain, leakage
 and noise simulate the extracted core with the other blocks as schematics. stability
-uses the schematic halves, and startup and sh use only their own blocks.
+uses the schematic halves, and startup and sh use only their own blocks. The leakage
+bench has since moved to a 1 us supply ramp (doc/failures.rst), which took its nominal
+figure at fast from 0.244 to 0.243 pA. The crossings were not rerun with it.
 
 Results
 -------

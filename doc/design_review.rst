@@ -54,7 +54,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - ngspice's default gmin of 1e-12 S adds 0.8 pA at the summing node.
      - moderate
      - Every bench of a picoampere node sets gmin to 1e-15 S and prints it.
-     - leakage. 0.244 pA at fast, with gmin printed as 1e-15 S.
+     - leakage. 0.243 pA at fast, with gmin printed as 1e-15 S.
    * - R6
      - The charge left on the summing node is about 35 / A of the signal, so the loop
        gain must stay near 78 dB up to full scale.
@@ -70,9 +70,9 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        mismatch.
      - moderate
      - Unit-device mirrors. The overrange figures are printed, not limited.
-     - crosstalk prints frames at 500 pA, 2.5 nA and -250 pA. At tt the other
-       channels move by 0.05, 26.2 and 0.82 mV, and by up to 35.7 mV at fast for
-       2.5 nA.
+     - linearity prints frames at 500 pA, 2.5 nA and -250 pA on channel 1. At tt the
+       other channels move by 0.12, 26.3 and 0.69 mV, and by up to 35.9 mV at fast for
+       2.5 nA (`signoff sim signoff/dipico_tia.toml linearity --corner fast`).
    * - R8
      - One supply-rejection deck with every ripple case would take over 30 minutes.
      - moderate
@@ -114,11 +114,13 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        before their aggressor's first frame read 0.274 to 0.277% at slow against 0.10%
        for the other pairs of a symmetrical schematic.
      - serious
-     - Each channel is the aggressor in turn (25 pA, then 225 pA twice), and every
-       victim has been constant for three frames when it is read. The twelve pairs are
-       printed with their spread (pair_spread_pct). reltol is 1e-4 on this bench.
-     - crosstalk. The worst pair reads 0.044% at tt, 0.012% at slow and 0.056% at
-       fast, and the twelve pairs agree within 0.0033%, 0.0056% and 0.0073%.
+     - Every channel converts 25 pA, and each steps to 225 pA in turn, four frames
+       after the one before. A victim read has been constant for three frames, or
+       since the first frame. The twelve pairs are printed with their spread
+       (pair_spread_pct). reltol is 1e-4 and the step at most 0.1 us on this bench
+       (doc/failures.rst).
+     - crosstalk. The worst pair reads 0.043% at tt, 0.015% at slow and 0.056% at
+       fast, and the twelve pairs agree within 0.0042%, 0.0103% and 0.0034%.
    * - R10
      - The supply-rejection figures included the drift after power-up, so the four
        10 kHz phases gave 0.06 to 0.89 mV at slow where they should agree.
@@ -165,8 +167,8 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - moderate
      - tia_sh takes the plate to vcm for about 0.9 us after smp rises before it joins
        int. The fall of smp is not delayed, so the window stays 80 us.
-     - crosstalk prints memory_pct for every channel. It is at most 0.020% at tt,
-       0.042% at slow and 0.018% at fast.
+     - crosstalk prints memory_pct for every channel. It is at most 0.036% at tt,
+       0.066% at slow and 0.026% at fast.
    * - R15
      - The planned input order could not be drawn on one shared tail strip.
      - moderate
@@ -189,6 +191,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - tests/faults/layout_unshielded_sum.patch runs the summing node of channel 2
        beside the int line of channel 1 without its shield, which adds 0.70 fF.
      - the fault layout_unshielded_sum, which fails spec:crosstalk. With the patch
-       applied the crosstalk figure reads 1.78% at tt, 1.49% at slow and 2.08% at fast,
-       against 0.044%, 0.012% and 0.056% without it.
+       applied the crosstalk figure reads 1.77% at tt, 1.50% at slow and 2.08% at fast
+       (`signoff sim signoff/dipico_tia.toml crosstalk` on a patched copy), against
+       0.043%, 0.015% and 0.056% without it.
 

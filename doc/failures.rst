@@ -297,3 +297,30 @@ psr_10k gave 2.9 to 25.9 mV, because each copy draws its own mismatch and the re
 holds the difference of their offsets. The nominal runs are not affected, since both
 copies are then equal. The fix, a reference transient of the same sample with the
 ripple at zero, is not made yet and is listed in signoff/pending.
+
+Slow supply ramp at tight tolerance
+-----------------------------------
+
+At reltol 1e-4 the crosstalk and linearity benches spent minutes in picosecond steps
+while their 10 us supply ramp was below a threshold voltage. A copy of the crosstalk deck
+stopped at 30 us had reached only 1.2 us after five minutes, and the 10 us ramp cost
+about 375 s of the bench's 781 s at tt. The leakage bench, at the default reltol, spent 82166
+Newton iterations on 3726 time points at fast, and one offset sample took 295 s where
+the others took 15 s. Why the slow ramp stalls the solver was not traced. Lowering
+chgtol to 1e-12 also removed the stall, but it no longer bounds the charge error of fF
+nodes, so it was not used. The benches that do not judge the power-up (crosstalk,
+linearity, leakage and offset) now ramp the supply in 1 us. With `signoff sim
+signoff/dipico_tia.toml BENCH` the crosstalk run took 353 to 370 s at tt beside other
+runs, the linearity run 134 s before the overrange frames were added, leakage 13 s at
+fast (0.243 pA against 0.244 pA before) and every offset sample 13 to 16 s with the same
+sigma. startup, frame and gain keep the 10 us ramp.
+
+Maximum step on the crosstalk bench
+-----------------------------------
+
+A larger maximum step halves the crosstalk run but moves the held outputs of all four
+channels together by 0.1 to 0.3 mV in some frames, while the clamp levels agree within
+25 uV. At tt the twelve pairs then spread by 0.05% (reltol 3e-4, 0.5 us), 0.09% (default
+reltol, 0.25 us) and 0.12% (default reltol, 1 us) against 0.0042% with 0.1 us and reltol
+1e-4. chgtol of 1e-19 C or abstol of 1e-15 A did not bring it back, and device bypass
+spread the pairs by 0.22%. The bench keeps reltol 1e-4 and a 0.1 us step.

@@ -65,7 +65,10 @@ cancels, and the overrange figures grow as the design review's R7 expects. These
 figures are from a second run (`signoff sim signoff/dipico_tia.toml crosstalk --corner
 tt --samples 10 --out build/mm_crosstalk`). In the first run of `make mismatch`, 8 of
 the 10 samples ran past the time limit of that version (15 minutes) while a sign-off run
-shared the machine.
+shared the machine. Both runs used the crosstalk bench as it was then, with victims at
+125 pA, six frames for each aggressor and the overrange cases on channel 1. The bench
+now steps every channel from 25 to 225 pA four frames apart, and the overrange cases are
+in the linearity bench. Neither was rerun over mismatch.
 
 Supply rejection
 ----------------

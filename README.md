@@ -39,10 +39,10 @@ OPEN with only the model's and the flow's rows open.
 | function | at most 20% | 15.9% | worst of three, slow | extracted core | frame |
 | gain_min | at least 1.6 mV/pA | 1.685 mV/pA | slow | extracted core | gain |
 | gain_max | at most 2.4 mV/pA | 2.283 mV/pA | fast (tt 1.954 mV/pA) | extracted core | gain |
-| crosstalk | at most 0.5% | 0.056% | fast (tt 0.044%) | extracted core | crosstalk |
+| crosstalk | at most 0.5% | 0.056% | fast (tt 0.043%) | extracted core | crosstalk |
 | psr_1k | at most 1 mV | 0.270 mV | fast | extracted core | psr_1k |
 | psr_10k | at most 1 mV | 0.551 mV | fast, ripple phase 90 | extracted core | psr_10k |
-| leakage | at most 1 pA | 0.244 pA | fast | extracted core | leakage |
+| leakage | at most 1 pA | 0.243 pA | fast | extracted core | leakage |
 | offset_ch1 to offset_ch4 | sigma at most 5 mV | 0.70 to 1.06 mV | tt, 30 samples | extracted core | offset |
 | noise (estimate) | at most 1 pA rms | 0.566 pA rms | tt (slow 0.552) | extracted core | noise |
 | power | at most 20 uW | 17.1 uW | tt | extracted core | frame |
@@ -50,7 +50,7 @@ OPEN with only the model's and the flow's rows open.
 | stability_integrate | at least 60 deg | 89.4 deg | tt | schematic | stability |
 | core_stability | at least 60 deg | 66.9 deg | slow | extracted core | core |
 | startup | at most 100 us | 28.5 us | slow | schematic | startup |
-| linearity (stretch) | at most 0.5% FS | 0.021% FS | tt | extracted core | linearity |
+| linearity (stretch) | at most 0.5% FS | 0.019% FS | tt | extracted core | linearity |
 | noise_stretch (stretch) | at most 0.5 pA rms | 0.566 pA rms, missed | tt | extracted core | noise |
 | model_gain | at most 3% | not built | | | |
 | logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | Icarus | RTL and gate netlist | logic |

@@ -36,10 +36,10 @@ Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, R and C high), fast (ff, 1.98 
 | function | at most 20% | 15.9% | worst of three, slow (tt 2.63%, fast 14.3%) | frame | extracted core |
 | gain_min | at least 1.6 mV/pA | 1.685 mV/pA | slow | gain | extracted core |
 | gain_max | at most 2.4 mV/pA | 2.283 mV/pA | fast (tt 1.954 mV/pA) | gain | extracted core |
-| crosstalk | at most 0.5% | 0.056% | fast (tt 0.044%, slow 0.012%) | crosstalk | extracted core |
+| crosstalk | at most 0.5% | 0.056% | fast (tt 0.043%, slow 0.015%) | crosstalk | extracted core |
 | psr_1k | at most 1 mV | 0.270 mV | fast (tt 0.230 mV, slow 0.222 mV) | psr_1k | extracted core |
 | psr_10k | at most 1 mV | 0.551 mV | fast, ripple phase 90 (tt 0.502 mV, slow 0.460 mV) | psr_10k | extracted core |
-| leakage | at most 1 pA | 0.244 pA | fast | leakage | extracted core |
+| leakage | at most 1 pA | 0.243 pA | fast | leakage | extracted core |
 | offset_ch1 to offset_ch4 | sigma at most 5 mV | 0.70 to 1.06 mV | tt, 30 samples | offset | extracted core |
 | noise (estimate) | at most 1 pA rms | 0.566 pA rms | tt (slow 0.552) | noise | extracted core |
 | power | at most 20 uW | 17.1 uW | tt | frame | extracted core |
@@ -47,7 +47,7 @@ Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, R and C high), fast (ff, 1.98 
 | stability_integrate | at least 60 deg | 89.4 deg | tt | stability | schematic |
 | core_stability | at least 60 deg | 66.9 deg | slow, reset (tt 72.8, fast 72.3) | core | extracted core |
 | startup | at most 100 us | 28.5 us | slow | startup | schematic |
-| linearity (stretch) | at most 0.5% FS | 0.021% FS | tt | linearity | extracted core |
+| linearity (stretch) | at most 0.5% FS | 0.019% FS | tt | linearity | extracted core |
 | noise_stretch (stretch) | at most 0.5 pA rms | 0.566 pA rms, missed | tt | noise | extracted core |
 | model_gain | at most 3% | not built | | | |
 | logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | Icarus, RTL and gate netlist | logic | |
@@ -78,17 +78,19 @@ constant of 2.7 us at tt and 3.3 us at slow.
 
 A channel driven outside 0 to 250 pA moves the shared tail and so the other channels.
 The largest change of any other channel's sampled output, with channel 1 overranged and
-the other channels at 125 pA (benches/crosstalk.sp):
+the other channels at 125 pA (benches/linearity.sp, whose row is judged at tt only; the
+slow and fast columns are from `signoff sim signoff/dipico_tia.toml linearity --corner
+slow` and `--corner fast`):
 
 | Channel 1 | tt | slow | fast |
 |---|---|---|---|
-| 500 pA | 0.05 mV | 0.10 mV | 0.75 mV |
-| 2.5 nA | 26.2 mV | 25.1 mV | 35.7 mV |
-| -250 pA | 0.82 mV | 4.45 mV | 3.94 mV |
+| 500 pA | 0.12 mV | 0.04 mV | 0.76 mV |
+| 2.5 nA | 26.3 mV | 25.2 mV | 35.9 mV |
+| -250 pA | 0.69 mV | 4.38 mV | 3.75 mV |
 
-A reading carries at most 0.020% (tt), 0.042% (slow) and 0.018% (fast) of the previous
-frame's current change (memory_pct of the same bench, the second frame after a 200 pA
-step against the first).
+A reading carries at most 0.036% (tt), 0.066% (slow) and 0.026% (fast) of the previous
+frame's current change (memory_pct of the crosstalk bench, the second frame after a
+200 pA step against the first).
 
 Further figures of the same run: the open-loop gain over the swing is at least
 83.9 dB at tt, 80.1 dB at slow and 85.5 dB at fast (stability), the reference gives
