@@ -1,23 +1,26 @@
-supply rejection at 10 kHz, one ripple phase a run and the same ripple 90 degrees later
-* Two copies of the analog top run side by side from the same bench phases, each with
-* its own supply, vcm and electrodes, and every channel converts 125 pA. 10 mV peak of
-* 10 kHz ripple with phase_deg against the frame start begins on the first copy's vdd
-* at its first zero crossing in frame 2, and frames 3 and 4 are read. In frame 5 it
-* moves to phase_deg + 90 where both sines are equal, and frames 6 and 7 are read. The
-* ripple never jumps, because supply steps disturb the nA bias lines for tens of us.
-* The shift of a frame is its sampled step less the same frame of the ripple-free copy,
-* so the settling after power-up cancels. Ripple and frame share their period, so the
-* root sum of squares of the shifts in frames 4 and 7 is the worst shift at any phase.
+supply rejection at 10 kHz, four ripple phases a run, read against a ripple-free run of the same sample
+* Every channel converts 125 pA. The deck is simulated five times from the same
+* operating point, once without ripple and then with 10 mV peak of 10 kHz ripple on vdd
+* at phase_deg, +90, +180 and +270 degrees against the frame start. The ripple amplitude
+* rises linearly over exactly one period, so the ripple never steps and its start leaves
+* no net charge on the slow nA bias lines at any phase. A frame also remembers the ripple
+* of the frame before it, so frame 1 is left to settle and frame 2 is read. The shift of
+* a phase is its frame 2 step less the same frame of the ripple-free run. The circuit is
+* not parsed again between the runs, so all five hold the same mismatch sample.
+*
+* Ripple and frame share their period, so a shift goes as c + a cos(phase) + b sin(phase).
+* dev_mv is |c| + sqrt(a^2 + b^2), the largest shift at any phase. residual_mv is the
+* part of the four shifts that this form does not fit.
 
 .include ../ip/tia_afe.spice
 .include phases.inc
 
 .param phase_deg = {ripple_phase}
-.param t_on = {220u + 100u*(360 - phase_deg - 360*floor((360 - phase_deg)/360))/360}
-.param t_switch = {520u + 100u*(45 - phase_deg - 180*floor((45 - phase_deg)/180))/360}
 
-* rippled copy
-Bsup vsup 0 v = {vdd}*min(time/10u, 1) + (time < t_on ? 0 : 0.01*sin(2*pi*1e4*(time - 220u) + (phase_deg + (time < t_switch ? 0 : 90))*pi/180))
+* ripple switched by alter
+Vripple ripple_on 0 1
+Vphase phase 0 {phase_deg}
+Bsup vsup 0 v = {vdd} + v(ripple_on)*0.01*min(time/100u, 1)*sin(2*pi*1e4*(time - 20u) + v(phase)*pi/180)
 Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
@@ -35,74 +38,104 @@ Cl2 out2 0 2p
 Cl3 out3 0 2p
 Cl4 out4 0 2p
 
-* ripple-free copy
-Vsupr vsupr 0 pwl(0 0 10u {vdd})
-Rsupr vsupr vddr 1
-Vcmsr vcmr_src 0 0.8
-Rcmr vcmr_src vcmr 10k
-XDRR1 rst_q 0 0 vddr vddr rstr sky130_fd_sc_hd__buf_4
-XDRR2 mid_q 0 0 vddr vddr midr sky130_fd_sc_hd__buf_4
-XDRR3 smp_q 0 0 vddr vddr smpr sky130_fd_sc_hd__buf_4
-XDRR4 cds_q 0 0 vddr vddr cdsr sky130_fd_sc_hd__buf_4
-XAFER vddr 0 vcmr elr1 elr2 elr3 elr4 outr1 outr2 outr3 outr4 rstr midr smpr cdsr tia_afe
-Ielr1 elr1 0 pwl(0 0 20u 0 21u 125p)
-Ielr2 elr2 0 pwl(0 0 20u 0 21u 125p)
-Ielr3 elr3 0 pwl(0 0 20u 0 21u 125p)
-Ielr4 elr4 0 pwl(0 0 20u 0 21u 125p)
-Cer1 elr1 0 1p
-Cer2 elr2 0 1p
-Cer3 elr3 0 1p
-Cer4 elr4 0 1p
-Clr1 outr1 0 2p
-Clr2 outr2 0 2p
-Clr3 outr3 0 2p
-Clr4 outr4 0 2p
-
-.options gmin=1e-15 klu
+* The supply starts at vdd from an operating point. A power-up ramp at reltol 1e-4
+* takes minutes, and the default reltol leaves single frames off by up to 1.4 mV.
+.options gmin=1e-15 klu reltol=1e-4
 .control
 set num_threads=1
 echo "gmin = 1e-15"
-save out1 out2 out3 out4 outr1 outr2 outr3 outr4
-tran 0.1u 822u
+save out1 out2 out3 out4
 
-* shifts against the ripple-free copy, each meas from a sentinel
+* ripple-free run, frames 1 and 2
+alter vripple dc = 0
+tran 0.1u 322u 0 1u
 let missing = 0
-let dev = vector(4)
-let settle = vector(4)
-let drift = vector(4)
+let step_free = vector(8)
 foreach ch 1 2 3 4
-  let shift = vector(8)
-  let step_free = vector(8)
-  foreach frame 1 3 4 6 7
+  foreach frame 1 2
     let t_clamp = 36e-6 + 100e-6*$frame
     let t_held = 121e-6 + 100e-6*$frame
     let clamp = 1e30
     let held = 1e30
-    let clamp_free = 1e30
-    let held_free = 1e30
     meas tran clamp find v(out$ch) at=$&t_clamp
     meas tran held find v(out$ch) at=$&t_held
-    meas tran clamp_free find v(outr$ch) at=$&t_clamp
-    meas tran held_free find v(outr$ch) at=$&t_held
-    if abs(clamp) > 1e29 | abs(held) > 1e29 | abs(clamp_free) > 1e29 | abs(held_free) > 1e29
+    if abs(clamp) > 1e29 | abs(held) > 1e29
       let missing = missing + 1
     end
-    let shift[$frame] = 1e3*((held - clamp) - (held_free - clamp_free))
-    let step_free[$frame] = held_free - clamp_free
+    let step_free[2*($ch - 1) + $frame - 1] = held - clamp
   end
-  let dev[$ch - 1] = sqrt(shift[4]^2 + shift[7]^2)
-  let settle[$ch - 1] = max(abs(shift[4] - shift[3]), abs(shift[7] - shift[6]))
-  let drift[$ch - 1] = 1e3*abs(step_free[7] - step_free[1])
+end
+set free = $curplot
+let phase_start = @vphase[dc]
+let shift = vector(16)
+alter vripple dc = 1
+
+* rippled runs, frame 2
+foreach offset 0 90 180 270
+  setplot {$free}
+  let phase_now = phase_start + $offset
+  alter vphase dc = $&phase_now
+  tran 0.1u 322u 0 1u
+  let step = vector(4)
+  let missing = 0
+  foreach ch 1 2 3 4
+    let clamp = 1e30
+    let held = 1e30
+    meas tran clamp find v(out$ch) at=236e-6
+    meas tran held find v(out$ch) at=321e-6
+    if abs(clamp) > 1e29 | abs(held) > 1e29
+      let missing = missing + 1
+    end
+    let step[$ch - 1] = held - clamp
+  end
+  set rippled = $curplot
+  setplot {$free}
+  let missing = missing + {$rippled}.missing
+  foreach ch 1 2 3 4
+    let shift[4*($ch - 1) + $offset/90] = 1e3*({$rippled}.step[$ch - 1] - step_free[2*$ch - 1])
+  end
 end
 if missing > 0
   echo "psr_10k.measure = failed ($&missing frames)"
   quit 1
 end
+
+* An operating point in the dead state of the OTA would read as perfect rejection.
+let step_low = vecmin(step_free)
+let step_high = vecmax(step_free)
+if step_low < 0.1 | step_high > 0.4
+  echo "psr_10k.measure = failed (ripple-free steps of $&step_low to $&step_high V)"
+  quit 1
+end
+
+* fit over the four phases
+let dev = vector(4)
+let common = vector(4)
+let sine = vector(4)
+let residual = vector(4)
+let drift = vector(4)
+foreach ch 1 2 3 4
+  let base = 4*($ch - 1)
+  let s0 = shift[base]
+  let s90 = shift[base + 1]
+  let s180 = shift[base + 2]
+  let s270 = shift[base + 3]
+  let common[$ch - 1] = (s0 + s90 + s180 + s270)/4
+  let sine[$ch - 1] = sqrt((s0 - s180)^2 + (s90 - s270)^2)/2
+  let residual[$ch - 1] = abs(s0 - s90 + s180 - s270)/4
+  let dev[$ch - 1] = abs(common[$ch - 1]) + sine[$ch - 1]
+  let drift[$ch - 1] = 1e3*abs(step_free[2*$ch - 1] - step_free[2*$ch - 2])
+  echo "shifts ch$ch, mV at +0, +90, +180, +270 deg: $&s0 $&s90 $&s180 $&s270"
+end
+let common_mv = vecmax(abs(common))
+let sine_mv = vecmax(sine)
+let residual_mv = vecmax(residual)
 let drift_mv = vecmax(drift)
-let settle_mv = vecmax(settle)
 let dev_mv = vecmax(dev)
 echo "drift_mv = $&drift_mv"
-echo "settle_mv = $&settle_mv"
+echo "common_mv = $&common_mv"
+echo "sine_mv = $&sine_mv"
+echo "residual_mv = $&residual_mv"
 echo "dev_mv = $&dev_mv"
 .endc
 .end
