@@ -1,23 +1,17 @@
-supply rejection at 10 kHz, four ripple phases a run, read against a ripple-free run of the same sample
-* Every channel converts 125 pA. The deck is simulated five times from the same
-* operating point, once without ripple and then with 10 mV peak of 10 kHz ripple on vdd
-* at phase_deg, +90, +180 and +270 degrees against the frame start. The ripple amplitude
-* rises linearly over exactly one period, so the ripple never steps and its start leaves
-* no net charge on the slow nA bias lines at any phase. A frame also remembers the ripple
-* of the frame before it, so frame 1 is left to settle and frame 2 is read. The shift of
-* a phase is its frame 2 step less the same frame of the ripple-free run. The circuit is
-* not parsed again between the runs, so all five hold the same mismatch sample.
-*
-* Ripple and frame share their period, so a shift goes as c + a cos(phase) + b sin(phase).
-* dev_mv is |c| + sqrt(a^2 + b^2), the largest shift at any phase. residual_mv is the
-* part of the four shifts that this form does not fit.
+supply rejection at 10 kHz, four ripple phases read against a ripple-free run of the same sample
+* dev_mv is the largest shift of a sampled step at any ripple phase. The shifts read at
+* phase_deg, +90, +180 and +270 degrees are fitted as c + a cos(phase) + b sin(phase),
+* and dev_mv is |c| + sqrt(a^2 + b^2). residual_mv is the part of the four shifts that
+* this form leaves.
 
 .include ../ip/tia_afe.spice
 .include phases.inc
 
 .param phase_deg = {ripple_phase}
 
-* ripple switched by alter
+* ripple, amplitude and phase set by alter
+* The amplitude rises linearly over exactly one period, so the ripple never steps and
+* its start leaves no net charge on the slow nA bias lines at any phase.
 Vripple ripple_on 0 1
 Vphase phase 0 {phase_deg}
 Bsup vsup 0 v = {vdd} + v(ripple_on)*0.01*min(time/100u, 1)*sin(2*pi*1e4*(time - 20u) + v(phase)*pi/180)
@@ -47,6 +41,7 @@ echo "gmin = 1e-15"
 save out1 out2 out3 out4
 
 * ripple-free run, frames 1 and 2
+* alter keeps the parsed circuit, so every run holds the same mismatch sample.
 alter vripple dc = 0
 tran 0.1u 322u 0 1u
 let missing = 0
@@ -71,6 +66,8 @@ let shift = vector(16)
 alter vripple dc = 1
 
 * rippled runs, frame 2
+* A frame keeps part of the ripple response of the frame before it, so frame 1 is left
+* to settle.
 foreach offset 0 90 180 270
   setplot {$free}
   let phase_now = phase_start + $offset

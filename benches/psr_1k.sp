@@ -1,17 +1,15 @@
-supply rejection at 1 kHz, read against a ripple-free copy of the macro
-* Two copies of the analog top run side by side from the same bench phases, each with
-* its own supply, vcm and electrodes, and every channel converts 125 pA. 10 mV peak of
-* 1 kHz ripple on the first copy's vdd starts from zero at 220 us, so frames 2 to 11
-* start at ripple phases of 0 to 324 degrees in steps of 36. The shift of a frame is
-* its sampled step less the same frame of the ripple-free copy, so the settling after
-* power-up cancels. The shift is linear in the ripple and goes as a cos(phase) +
-* b sin(phase). The figure is the larger of the fitted amplitude and the largest shift read.
+supply rejection at 1 kHz, read against a ripple-free run of the same sample
+* dev_mv is the larger of the largest shift read and the largest shift at any ripple
+* phase. Frames 2 to 7 start 36 degrees of ripple apart, and their shifts are fitted by
+* least squares as c + a cos(phase) + b sin(phase), whose largest value is
+* |c| + sqrt(a^2 + b^2). residual_mv is the largest part of a shift that the fit leaves.
 
 .include ../ip/tia_afe.spice
 .include phases.inc
 
-* rippled copy
-Bsup vsup 0 v = {vdd}*min(time/10u, 1) + (time < 220u ? 0 : 0.01*sin(2*pi*1e3*(time - 220u)))
+* ripple, amplitude set by alter
+Vripple ripple_on 0 1
+Bsup vsup 0 v = {vdd} + v(ripple_on)*0.01*sin(2*pi*1e3*time)
 Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
@@ -29,89 +27,96 @@ Cl2 out2 0 2p
 Cl3 out3 0 2p
 Cl4 out4 0 2p
 
-* ripple-free copy
-Vsupr vsupr 0 pwl(0 0 10u {vdd})
-Rsupr vsupr vddr 1
-Vcmsr vcmr_src 0 0.8
-Rcmr vcmr_src vcmr 10k
-XDRR1 rst_q 0 0 vddr vddr rstr sky130_fd_sc_hd__buf_4
-XDRR2 mid_q 0 0 vddr vddr midr sky130_fd_sc_hd__buf_4
-XDRR3 smp_q 0 0 vddr vddr smpr sky130_fd_sc_hd__buf_4
-XDRR4 cds_q 0 0 vddr vddr cdsr sky130_fd_sc_hd__buf_4
-XAFER vddr 0 vcmr elr1 elr2 elr3 elr4 outr1 outr2 outr3 outr4 rstr midr smpr cdsr tia_afe
-Ielr1 elr1 0 pwl(0 0 20u 0 21u 125p)
-Ielr2 elr2 0 pwl(0 0 20u 0 21u 125p)
-Ielr3 elr3 0 pwl(0 0 20u 0 21u 125p)
-Ielr4 elr4 0 pwl(0 0 20u 0 21u 125p)
-Cer1 elr1 0 1p
-Cer2 elr2 0 1p
-Cer3 elr3 0 1p
-Cer4 elr4 0 1p
-Clr1 outr1 0 2p
-Clr2 outr2 0 2p
-Clr3 outr3 0 2p
-Clr4 outr4 0 2p
-
-.options gmin=1e-15 klu
+* The supply starts at vdd from an operating point. A power-up ramp at reltol 1e-4
+* takes minutes, and the default reltol leaves single frames off by up to 1.4 mV.
+.options gmin=1e-15 klu reltol=1e-4
 .control
 set num_threads=1
 echo "gmin = 1e-15"
-save out1 out2 out3 out4 outr1 outr2 outr3 outr4
-tran 0.1u 1222u
+save out1 out2 out3 out4
 
-* sampled steps of both copies, each meas from a sentinel
-let step = vector(12)
-let step_free = vector(12)
-let missing = 0
-foreach ch 1 2 3 4
-  foreach frame 1 2 3 4 5 6 7 8 9 10 11
-    let t_clamp = 36e-6 + 100e-6*$frame
-    let t_held = 121e-6 + 100e-6*$frame
-    let clamp = 1e30
-    let held = 1e30
-    let clamp_free = 1e30
-    let held_free = 1e30
-    meas tran clamp find v(out$ch) at=$&t_clamp
-    meas tran held find v(out$ch) at=$&t_held
-    meas tran clamp_free find v(outr$ch) at=$&t_clamp
-    meas tran held_free find v(outr$ch) at=$&t_held
-    if abs(clamp) > 1e29 | abs(held) > 1e29 | abs(clamp_free) > 1e29 | abs(held_free) > 1e29
-      let missing = missing + 1
+* sampled steps, rippled run first, each meas from a sentinel
+* alter keeps the parsed circuit, so both runs hold the same mismatch sample. Frame 1
+* still carries the start of the ripple and is not read.
+foreach ripple 1 0
+  alter vripple dc = $ripple
+  tran 0.1u 822u 0 1u
+  let missing = 0
+  let step = vector(24)
+  foreach ch 1 2 3 4
+    foreach frame 2 3 4 5 6 7
+      let t_clamp = 36e-6 + 100e-6*$frame
+      let t_held = 121e-6 + 100e-6*$frame
+      let clamp = 1e30
+      let held = 1e30
+      meas tran clamp find v(out$ch) at=$&t_clamp
+      meas tran held find v(out$ch) at=$&t_held
+      if abs(clamp) > 1e29 | abs(held) > 1e29
+        let missing = missing + 1
+      end
+      let step[6*($ch - 1) + $frame - 2] = held - clamp
     end
-    let step[$frame] = held - clamp
-    let step_free[$frame] = held_free - clamp_free
   end
-  let shift_$ch = 1e3*(step[2,11] - step_free[2,11])
-  let drift_$ch = 1e3*abs(step_free[11] - step_free[1])
+  if $ripple > 0
+    set rippled = $curplot
+  end
 end
+let missing = missing + {$rippled}.missing
 if missing > 0
   echo "psr_1k.measure = failed ($&missing frames)"
   quit 1
 end
 
-* fit over the ripple phase
-let phase = vector(10)*36*pi/180
-let cc = mean(cos(phase)^2)
-let ss = mean(sin(phase)^2)
-let cs = mean(cos(phase)*sin(phase))
-let det = cc*ss - cs^2
+* An operating point in the dead state of the OTA would read as perfect rejection.
+let step_low = vecmin(step)
+let step_high = vecmax(step)
+if step_low < 0.1 | step_high > 0.4
+  echo "psr_1k.measure = failed (ripple-free steps of $&step_low to $&step_high V)"
+  quit 1
+end
+
+* least-squares fit over the ripple phase
+let shift = 1e3*({$rippled}.step - step)
+let phase = vector(6)*36*pi/180
+let sc = mean(cos(phase))
+let ss = mean(sin(phase))
+let scc = mean(cos(phase)^2)
+let sss = mean(sin(phase)^2)
+let scs = mean(cos(phase)*sin(phase))
+let det = (scc*sss - scs^2) - sc*(sc*sss - scs*ss) + ss*(sc*scs - scc*ss)
 let dev = vector(4)
+let common = vector(4)
+let sine = vector(4)
 let measured = vector(4)
+let residual = vector(4)
 let drift = vector(4)
 foreach ch 1 2 3 4
-  let dc = mean(shift_$ch*cos(phase))
-  let ds = mean(shift_$ch*sin(phase))
-  let a = (dc*ss - ds*cs)/det
-  let b = (ds*cc - dc*cs)/det
-  let measured[$ch - 1] = vecmax(abs(shift_$ch))
-  let dev[$ch - 1] = max(sqrt(a^2 + b^2), measured[$ch - 1])
-  let drift[$ch - 1] = drift_$ch
+  let base = 6*($ch - 1)
+  let channel = shift[base, base + 5]
+  let y = mean(channel)
+  let yc = mean(channel*cos(phase))
+  let ys = mean(channel*sin(phase))
+  let level = (y*(scc*sss - scs^2) - sc*(yc*sss - scs*ys) + ss*(yc*scs - scc*ys))/det
+  let a = ((yc*sss - scs*ys) - y*(sc*sss - scs*ss) + ss*(sc*ys - yc*ss))/det
+  let b = ((scc*ys - yc*scs) - sc*(sc*ys - yc*ss) + y*(sc*scs - scc*ss))/det
+  let common[$ch - 1] = level
+  let sine[$ch - 1] = sqrt(a^2 + b^2)
+  let measured[$ch - 1] = vecmax(abs(channel))
+  let residual[$ch - 1] = vecmax(abs(channel - level - a*cos(phase) - b*sin(phase)))
+  let dev[$ch - 1] = max(abs(level) + sine[$ch - 1], measured[$ch - 1])
+  let drift[$ch - 1] = 1e3*abs(step[base + 5] - step[base])
 end
 let drift_mv = vecmax(drift)
+let common_mv = vecmax(abs(common))
+let sine_mv = vecmax(sine)
 let measured_mv = vecmax(measured)
+let residual_mv = vecmax(residual)
 let dev_mv = vecmax(dev)
 echo "drift_mv = $&drift_mv"
+echo "common_mv = $&common_mv"
+echo "sine_mv = $&sine_mv"
 echo "measured_mv = $&measured_mv"
+echo "residual_mv = $&residual_mv"
 echo "dev_mv = $&dev_mv"
 .endc
 .end

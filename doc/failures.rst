@@ -297,3 +297,40 @@ psr_10k gave 2.9 to 25.9 mV, because each copy draws its own mismatch and the re
 holds the difference of their offsets. The nominal runs are not affected, since both
 copies are then equal. The fix, a reference transient of the same sample with the
 ripple at zero, is not made yet and is listed in signoff/pending.
+
+Supply-rejection frames set by the solver tolerance
+---------------------------------------------------
+
+The four 10 kHz runs spread by 12.5% at fast, and the ripple-free copy, which was the
+same circuit in every run, drifted by 0.055 to 0.240 mV from run to run. A one-copy
+variant of psr_10k with a 1 us maximum step, the supply ramp and the default options
+(tt, ripple phase 0 held in every frame) showed the cause. Its ripple-free steps in
+frames 2 to 7 agreed within 0.05 mV except frame 5, which was 0.37 mV lower, and frame 1
+stood 1.35 mV above them. The shifts jumped with them (-1.91 mV in frame 1 and +0.69 mV
+in frame 5, against -0.37 mV in the others). At the default reltol of 1e-3 a node
+converges only to about 0.8 mV, and the hold capacitor keeps whatever the last time
+point gave it. A chgtol of 1e-19 C brought the jumps down to about 0.05 mV, still a
+tenth of the figure.
+
+At reltol 1e-4 a supply ramp takes minutes. Both supply-rejection benches now start at
+vdd from an operating point and run at reltol 1e-4. Their ripple-free run then moves by
+0.013 mV from frame 1 to frame 2, and later frames agree within 0.001 mV except single
+frames that are off by up to 0.01 mV.
+
+A frame also keeps part of the ripple response of the frame before it. With the ripple
+rising during frame 0, frame 1 read 0.382 mV at ripple phase 90, where frames 2 and 3
+read 0.288 and 0.290 mV. When the phase was stepped inside one run, the frame after
+each step was off in the same way, by up to 0.09 mV. psr_10k therefore simulates each
+of its four phases as a transient of its own and reads frame 2, against frame 2 of a
+ripple-free transient of the same parsed circuit. Three phases 120 degrees apart were
+tried first and gave 0.514 mV from phase 0 and 0.468 mV from phase 90 at tt. The shift
+holds a second harmonic of about 0.03 mV, which three phases fold into the fitted
+sinusoid. Four phases 90 degrees apart keep it out of the fit.
+
+With these changes `signoff sim signoff/dipico_tia.toml psr_10k --corner CORNER -j 2`
+(extracted core) gives 0.494 to 0.496 mV at tt, 0.476 mV at slow and 0.525 to 0.527 mV
+at fast over the four runs, which agree within 0.4%. psr_1k reads frames 2 to 7, since
+its frame 1 still carries the start of the ripple (0.180 mV at tt where the fit through
+the later frames gives about 0.11 mV). At fast its ripple-free run steps by 0.32 mV in
+frame 7 (drift_mv 0.330), and the rippled run steps with it, so the shifts still follow
+the fit within 0.022 mV. The cause of that step is not known.
