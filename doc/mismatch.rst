@@ -70,11 +70,37 @@ shared the machine.
 Supply rejection
 ----------------
 
-The 10 kHz bench reads every frame against a ripple-free copy of the analog top in the
-same deck. Under mismatch the two copies draw their own devices, so the reading holds
-the difference of their offsets and not the supply rejection. The run gave dev_mv of
-2.9 to 25.9 mV over the 10 samples, against 0.484 mV nominal. In sample 1 the clamp
-levels of the two copies differ by 8.1 mV, and in sample 2 by 5.0 mV. The bench cannot give a mismatch figure in
-this form. Reading each frame against a second transient of the same sample with the
-ripple set to zero (alterparam keeps the sample's mismatch) would, at twice the
-simulation time, and is listed as open in signoff/pending.
+psr_10k reads every frame against a ripple-free transient of the same parsed circuit,
+which holds the same mismatch sample as the rippled transients. The figures below are
+from `signoff sim signoff/dipico_tia.toml psr_10k --corner tt --samples 10 --at
+ripple_phase=0 -j 2 --out build/psr_mm`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - 10 samples
+   * - dev_mv, largest shift at any ripple phase (mV)
+     - 0.494
+     - 0.493 to 0.581
+   * - sine_mv, amplitude of the fitted sinusoid (mV)
+     - 0.488
+     - 0.466 to 0.526
+   * - common_mv, phase-independent part (mV)
+     - 0.006
+     - 0.008 to 0.163
+   * - residual_mv, part that the fit leaves (mV)
+     - 0.013
+     - 0.003 to 0.125
+   * - drift_mv, ripple-free frame 1 to frame 2 (mV)
+     - 0.013
+     - 0.004 to 0.115
+
+Every sample stays below 0.6 mV against the 1 mV limit. Sample 2 gives the largest
+figures in every row. Its channel 3 moves by 0.115 mV from frame 1 to frame 2 without
+ripple and does not follow the fitted sinusoid (its shift at 270 degrees reads
++0.116 mV where the other channels read -0.36 to -0.38 mV), so that sample's figure is
+uncertain by about 0.1 mV. Without sample 2, dev_mv spans 0.493 to 0.536 mV and
+residual_mv stays below 0.012 mV. The bench of the previous version gave 2.9 to 25.9 mV
+over the same samples, which was the offset between its two copies of the analog top.
