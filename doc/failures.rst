@@ -329,9 +329,11 @@ sinusoid. Four phases 90 degrees apart keep it out of the fit.
 
 With these changes `signoff sim signoff/dipico_tia.toml psr_10k --corner CORNER -j 2`
 (extracted core) gives 0.494 to 0.496 mV at tt, 0.476 mV at slow and 0.525 to 0.527 mV
-at fast over the four runs, which agree within 0.4%. psr_1k reads frames 2 to 7,
-because its frame 1 still carries the start of the ripple. A version that read frames
-1 to 6 gave 0.180 mV in frame 1 at tt, where the fit through frames 2 to 7 gives
-0.107 mV. At fast the ripple-free run of psr_1k steps by 0.32 mV in frame 7 (drift_mv
-0.330). The rippled run steps with it, so the shifts still follow the fit within
-0.022 mV. The cause of that step is not known.
+at fast over the four runs, which agree within 0.4%. With the maximum step halved to 0.5
+us the tt figure at phase 0 moves from 0.494 to 0.495 mV, although single shifts move by
+up to 0.022 mV, mostly into the phase-independent part. psr_1k reads frames 2 to 7,
+because its frame 1 still carries the start of the ripple. A version that read frames 1
+to 6 gave 0.180 mV in frame 1 at tt, where the fit through frames 2 to 7 gives 0.107 mV.
+At fast the ripple-free run of psr_1k steps by 0.32 mV in frame 7 (drift_mv 0.330). The
+rippled run steps with it, so the shifts still follow the fit within 0.022 mV. The cause
+of that step is not known.
