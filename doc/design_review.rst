@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work, a second review of the plan followed, and
 the first cut was reviewed once it converted at every corner (R9 to R17). The table
 keeps every finding with its severity, the fix and the bench or run that covers it.
-Unless a row says otherwise, its figures come from the work-tree run of
-`signoff run signoff/dipico_tia.toml` and `signoff run signoff/tia_core.toml` on this
-version, with the drawn core extracted and the other blocks as schematics. The stability
+Unless a row says otherwise, its figures come from the runs of
+`signoff run signoff/dipico_tia.toml` and `signoff run signoff/tia_core.toml` that the
+clean-clone .ci/run makes on this version, with the drawn core extracted and the other blocks as schematics. The stability
 bench uses the schematic halves, and the startup bench only tia_ref and tia_bias.
 
 .. list-table::
@@ -32,9 +32,9 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        alone puts 0.7 to 0.8 mV of 10 kHz ripple on the output.
      - serious
      - Every input device has an nmos cascode gated from vbc, which is referred to vss.
-     - psr_10k, psr_1k. The four 10 kHz runs give 0.484 to 0.502 mV at tt, 0.442 to
-       0.460 mV at slow and 0.490 to 0.551 mV at fast, and the 1 kHz run 0.230, 0.222
-       and 0.270 mV.
+     - psr_10k, psr_1k. The four 10 kHz runs give 0.494 to 0.496 mV at tt, 0.476 mV
+       at slow and 0.525 to 0.527 mV at fast, and the 1 kHz run 0.240, 0.208 and
+       0.265 mV.
    * - R3
      - With a follower gain near 0.8, full scale needs more swing on int than the slow
        corner allows, and gain_min falls to about 1.57 mV/pA.
@@ -76,8 +76,8 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
    * - R8
      - One supply-rejection deck with every ripple case would take over 30 minutes.
      - moderate
-     - psr_1k and psr_10k are separate benches, with one run for each 10 kHz phase.
-       The frame bench prints its time points and transient time.
+     - psr_1k and psr_10k are separate benches, with one run for each 10 kHz phase of
+       the row. The frame bench prints its time points and transient time.
      - .ci/run prints every bench's time and their sum. See R11.
    * - S1
      - int integrates for 90 us (from the reset release to the fall of smp), not 80 us,
@@ -92,9 +92,11 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - The 10 kHz ripple phases 180 and 270 repeat 0 and 90, so a worst phase of 45
        degrees can hide 29% of the shift.
      - moderate
-     - Each psr_10k run applies its phase and then the phase 90 degrees later, and
-       prints the root sum of squares of the two shifts.
-     - psr_10k
+     - Each psr_10k run simulates its phase and the phases 90, 180 and 270 degrees on,
+       fits the four shifts as c + a cos + b sin, and prints |c| plus the amplitude,
+       the largest shift at any phase. A second harmonic of about 0.03 mV is left out
+       of the fit, so the figure can read up to about 6% below the true worst phase.
+     - psr_10k. The four runs of a corner agree within 0.4%.
    * - S3
      - Crosstalk was measured from channels 1 and 2 only, while coupling in a drawn
        core is directional.
@@ -125,24 +127,29 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - The supply-rejection figures included the drift after power-up, so the four
        10 kHz phases gave 0.06 to 0.89 mV at slow where they should agree.
      - serious
-     - A second, ripple-free copy of the analog top runs in the same deck from the
-       same phases, and every frame is read against the same frame of that copy. The
-       drift between two ripple-free frames is printed (drift_mv).
-     - psr_10k, psr_1k. The four phases agree within 3.8% at tt and 4.0% at slow. At
-       fast they spread by 12.5% (0.490 to 0.551 mV), and drift_mv of the identical
-       ripple-free copies differs from run to run (0.055 to 0.240 mV), so the spread
-       is taken for the solver's tolerance at the default reltol. It is listed as open.
+     - Every frame is read against the same frame of a ripple-free transient of the
+       same parsed circuit, so of the same mismatch sample. The benches start at vdd
+       from an operating point and run at reltol 1e-4, because at the default reltol
+       single frames jumped by up to 1.4 mV (doc/failures.rst). The drift between two
+       ripple-free frames is printed (drift_mv).
+     - psr_10k, psr_1k. The four 10 kHz phases agree within 0.4% at every corner, and
+       drift_mv is at most 0.017 mV (psr_10k). Over 10 mismatch samples psr_10k gives
+       0.493 to 0.581 mV (doc/mismatch.rst).
    * - R11
      - The sequencer on the kit's cell SPICE slows a transient about fifty times, so
        the twelve supply-rejection runs alone took about 1100 s each.
      - serious
      - Only the frame bench carries the sequencer. Every other transient drives rst,
        mid, smp and cds from bench phases through the macro's own buf_4 line drivers
-       on the bench's vdd.
+       on the bench's vdd. The benches that do not judge the power-up ramp the supply
+       in 1 us or start from an operating point (doc/failures.rst), crosstalk reads
+       four frames an aggressor, and .ci/run signs off both configurations side by
+       side.
      - tools/ci_times.py prints every bench's time and their sum after each
-       configuration in .ci/run. The clean-clone .ci/run of this version took 2574 s
-       on 8 cores, with 9725 s of bench time in 65 runs for dipico_tia.toml, over the
-       20 minutes and 6000 s aimed at, and is listed as open (ci_time).
+       configuration in .ci/run. The clean-clone .ci/run of commit a112cad took
+       1029 s on 8 cores, with 5151 s of bench time in 65 runs for dipico_tia.toml
+       (the frame runs, 662 to 682 s, are the longest) and 448 s in 3 runs for
+       tia_core.toml. It had taken 2574 s and 9725 s before.
    * - R12
      - The noise estimate was 0.946 pA against the 1 pA limit, with 0.88 pA from the
        integrating loop.

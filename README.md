@@ -25,9 +25,9 @@ four integrators (tia_core, 30652 um2) are drawn in Magic by layout/tia_core.tcl
 
 ## Results
 
-Every figure below comes from the work-tree runs of `signoff run
-signoff/tia_core.toml` and `signoff run signoff/dipico_tia.toml` on this version, from
-the bench named in the last column. Rows whose netlist is the extracted core simulate
+Every figure below comes from the runs of `signoff run signoff/tia_core.toml` and
+`signoff run signoff/dipico_tia.toml` that the clean-clone .ci/run makes on this
+version, from the bench named in the last column. Rows whose netlist is the extracted core simulate
 tia_core from its drawn layout (capacitance only) with the other blocks as schematics,
 which carry junction areas and estimated wire loads. The limits are the
 specification's. tia_core.toml ends in SIGNOFF PASS, and dipico_tia.toml in SIGNOFF
@@ -40,8 +40,8 @@ OPEN with only the model's and the flow's rows open.
 | gain_min | at least 1.6 mV/pA | 1.685 mV/pA | slow | extracted core | gain |
 | gain_max | at most 2.4 mV/pA | 2.283 mV/pA | fast (tt 1.954 mV/pA) | extracted core | gain |
 | crosstalk | at most 0.5% | 0.056% | fast (tt 0.043%) | extracted core | crosstalk |
-| psr_1k | at most 1 mV | 0.270 mV | fast | extracted core | psr_1k |
-| psr_10k | at most 1 mV | 0.551 mV | fast, ripple phase 90 | extracted core | psr_10k |
+| psr_1k | at most 1 mV | 0.265 mV | fast | extracted core | psr_1k |
+| psr_10k | at most 1 mV | 0.527 mV | fast, worst phase (runs from 0, 90, 180 and 270 agree within 0.4%) | extracted core | psr_10k |
 | leakage | at most 1 pA | 0.243 pA | fast | extracted core | leakage |
 | offset_ch1 to offset_ch4 | sigma at most 5 mV | 0.70 to 1.06 mV | tt, 30 samples | extracted core | offset |
 | noise (estimate) | at most 1 pA rms | 0.566 pA rms | tt (slow 0.552) | extracted core | noise |

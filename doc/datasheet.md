@@ -6,8 +6,8 @@ of a half-shared folded-cascode OTA, followed by a correlated double sampling ho
 NMOS source follower. Frames last 100 us, of which exactly 80 us are integrated.
 
 The four integrators and the shared OTA (tia_core) are drawn in Magic. Unless a row
-says otherwise, every figure below comes from the work-tree run of
-`signoff run signoff/dipico_tia.toml` on this version, with tia_core simulated from its
+says otherwise, every figure below comes from the run of `signoff run
+signoff/dipico_tia.toml` that the clean-clone .ci/run makes on this version, with tia_core simulated from its
 extracted netlist (capacitance only) and tia_ref, tia_bias and tia_sh from their
 schematics with junction areas and estimated wire loads. The stability rows use the
 schematic halves, because their probe needs the input gates on a node of their own,
@@ -37,8 +37,8 @@ Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, R and C high), fast (ff, 1.98 
 | gain_min | at least 1.6 mV/pA | 1.685 mV/pA | slow | gain | extracted core |
 | gain_max | at most 2.4 mV/pA | 2.283 mV/pA | fast (tt 1.954 mV/pA) | gain | extracted core |
 | crosstalk | at most 0.5% | 0.056% | fast (tt 0.043%, slow 0.015%) | crosstalk | extracted core |
-| psr_1k | at most 1 mV | 0.270 mV | fast (tt 0.230 mV, slow 0.222 mV) | psr_1k | extracted core |
-| psr_10k | at most 1 mV | 0.551 mV | fast, ripple phase 90 (tt 0.502 mV, slow 0.460 mV) | psr_10k | extracted core |
+| psr_1k | at most 1 mV | 0.265 mV | fast (tt 0.240 mV, slow 0.208 mV) | psr_1k | extracted core |
+| psr_10k | at most 1 mV | 0.527 mV | fast, worst phase (tt 0.496 mV, slow 0.476 mV) | psr_10k | extracted core |
 | leakage | at most 1 pA | 0.243 pA | fast | leakage | extracted core |
 | offset_ch1 to offset_ch4 | sigma at most 5 mV | 0.70 to 1.06 mV | tt, 30 samples | offset | extracted core |
 | noise (estimate) | at most 1 pA rms | 0.566 pA rms | tt (slow 0.552) | noise | extracted core |
