@@ -41,34 +41,24 @@ Crosstalk
      - Nominal
      - 10 samples
    * - worst_pct, worst of the twelve pairs (%)
-     - 0.044
-     - 0.017 to 0.061
+     - 0.043
+     - 0.018 to 0.096
    * - pair_spread_pct (%)
-     - 0.003
-     - 0.004 to 0.044
+     - 0.004
+     - 0.003 to 0.067
    * - memory_pct (%)
-     - 0.020
-     - 0.012 to 0.037
-   * - other channels' move, channel 1 at 500 pA (mV)
-     - 0.05
-     - 0.06 to 0.31
-   * - the same at 2.5 nA (mV)
-     - 26.2
-     - 22.7 to 32.8
-   * - the same at -250 pA (mV)
-     - 0.82
-     - 1.20 to 4.50
+     - 0.036
+     - 0.023 to 0.058
 
-Every sample stays within 0.061% against the 0.5% limit. Under mismatch the twelve
-pairs no longer agree, because the coupling through the shared tail no longer
-cancels, and the overrange figures grow as the design review's R7 expects. These
-figures are from a second run (`signoff sim signoff/dipico_tia.toml crosstalk --corner
-tt --samples 10 --out build/mm_crosstalk`). In the first run of `make mismatch`, 8 of
-the 10 samples ran past the time limit of that version (15 minutes) while a sign-off run
-shared the machine. Both runs used the crosstalk bench as it was then, with victims at
-125 pA, six frames for each aggressor and the overrange cases on channel 1. The bench
-now steps every channel from 25 to 225 pA four frames apart, and the overrange cases are
-in the linearity bench. Neither was rerun over mismatch.
+Every sample stays within 0.1% against the 0.5% limit. Under mismatch the twelve pairs
+no longer agree, because the coupling through the shared tail no longer cancels. These
+figures are from `signoff sim signoff/dipico_tia.toml crosstalk --corner tt --samples 10
+-j 5 --out build/mm_crosstalk2`, where every run took 153 to 239 s. The overrange cases
+are now in the linearity bench, which was not run over mismatch. On the previous
+crosstalk bench (victims at 125 pA, six frames an aggressor, overrange on channel 1) the
+other channels moved by 0.06 to 0.31 mV, 22.7 to 32.8 mV and 1.20 to 4.50 mV over the same
+samples for 500 pA, 2.5 nA and -250 pA on channel 1, against 0.05, 26.2 and 0.82 mV
+nominal.
 
 Supply rejection
 ----------------
