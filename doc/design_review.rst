@@ -144,12 +144,16 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        on the bench's vdd. The benches that do not judge the power-up ramp the supply
        in 1 us or start from an operating point (doc/failures.rst), crosstalk reads
        four frames an aggressor, and .ci/run signs off both configurations side by
-       side.
+       side, dipico_tia.toml with one worker over the cores so that the layout fault
+       runs its three corners at once.
      - tools/ci_times.py prints every bench's time and their sum after each
-       configuration in .ci/run. The clean-clone .ci/run of commit a112cad took
-       1029 s on 8 cores, with 5151 s of bench time in 65 runs for dipico_tia.toml
-       (the frame runs, 662 to 682 s, are the longest) and 448 s in 3 runs for
-       tia_core.toml. It had taken 2574 s and 9725 s before.
+       configuration in .ci/run. Three clean-clone runs on 8 cores took 1029 s,
+       1222 s and 1141 s, with 5151 s, 4984 s and 6616 s of bench time in 65 runs
+       for dipico_tia.toml (2574 s and 9725 s before). The first two gave the layout
+       fault two workers, so its phase lasted two crosstalk runs (317 s and 513 s);
+       the third gave it three (277 s). The host's speed varied between the runs: the
+       frame bench ran at 24.4, 24.8 and 20.0 time steps per second, and its runs,
+       the longest, took 662 to 831 s.
    * - R12
      - The noise estimate was 0.946 pA against the 1 pA limit, with 0.88 pA from the
        integrating loop.
