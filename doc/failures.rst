@@ -325,6 +325,17 @@ reltol, 0.25 us) and 0.12% (default reltol, 1 us) against 0.0042% with 0.1 us an
 1e-4. chgtol of 1e-19 C or abstol of 1e-15 A did not bring it back, and device bypass
 spread the pairs by 0.22%. The bench keeps reltol 1e-4 and a 0.1 us step.
 
+Larger steps at reltol 1e-4 were tried again to shorten CI, each with `signoff sim` on a
+copy of the deck (extracted core, seven runs sharing the machine). The pair spread at
+tt, slow and fast was 0.0042, 0.0103 and 0.0034% with 0.1 us (267 to 284 s a run),
+0.0098, 0.0088 and 0.0090% with 0.15 us (202 to 242 s), 0.014, 0.0074 and 0.070% with
+0.2 us (170 to 212 s), and 0.0099, 0.0156 and 0.0150% with 0.3 us (167 to 179 s). At 0.2
+us the fast corner's worst pair read 0.124% against 0.056%. memory_pct at slow grew with
+the step, 0.066, 0.078, 0.097 and 0.154%, so part of it may be solver error; a run with
+a step below 0.1 us was not made. Gear integration at 0.2 and 0.3 us spread the pairs
+by 0.034% at tt. The spread does not fall steadily with the step, so no step above 0.1
+us was taken.
+
 Supply-rejection frames set by the solver tolerance
 ---------------------------------------------------
 
@@ -364,3 +375,69 @@ to 6 gave 0.180 mV in frame 1 at tt, where the fit through frames 2 to 7 gives 0
 At fast the ripple-free run of psr_1k steps by 0.32 mV in frame 7 (drift_mv 0.330). The
 rippled run steps with it, so the shifts still follow the fit within 0.022 mV. The cause
 of that step is not known.
+
+Four ripple phases in one run
+-----------------------------
+
+A copy of psr_10k with frames 125 us apart, the integration window unchanged, gives
+each frame a ripple phase 90 degrees on from the one before, so one rippled run could
+replace four. Run with `signoff sim` at tt (ripple phase 0 and 90), it read the same
+ripple phase 0.045 mV apart in frame 4 of one run and frame 5 of the other (0.308 and
+0.263 mV at phase 90, against 0.288 mV from the four-run bench), while its ripple-free
+frames 2 to 5 agreed within 0.001 mV. The two runs start the ripple at different
+phases, so the start likely still shows in those frames; this was not traced further.
+The four-run bench's phases agree within 0.4%, so psr_10k keeps one transient a phase.
+
+Sign-off runs sharing the machine
+---------------------------------
+
+The bench times of dipico_tia.toml in the clean-clone `.ci/run` depend on how many
+runs share the 8 cores, and on the machine itself. Three ways of scheduling the two
+configurations were run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Workers
+     - Runs (commit)
+     - Whole run
+     - Bench-time sum
+     - Fault phase
+   * - 8 for each configuration, both at once
+     - a112cad, e1d97dd
+     - 1029 s, 1222 s
+     - 5151 s, 4984 s
+     - 317 s, 513 s
+   * - 9 for dipico_tia, tia_core beside on 1
+     - 5c98123, 24c1e3f, b2dbe3c, d93c9ff
+     - 1141 s, 1109 s, 1051 s, 1055 s
+     - 6616 s, 6852 s, 5938 s, 6755 s
+     - 277 s, 195 s, 254 s, 194 s
+   * - 8 for dipico_tia alone, tia_core on 3 from its fault phase
+     - c32ff87
+     - 1298 s
+     - 5853 s
+     - 461 s
+
+signoff divides the workers among the three faults. With 8 the layout fault gets two, so
+its three crosstalk corners take two runs (237 and 241 s beside tia_core's core runs,
+then 203 s in c32ff87). With 9 they run at once. The frame bench ran at 24.4 and 24.8
+time steps per second in the first two runs, 18.9 to 21.5 with nine workers and 22.0
+in c32ff87. Runs of the same `.ci/run` differ by up to 15% in bench time, about as much
+as the schedules do, so the machine's own speed varies from run to run. `.ci/run` keeps
+nine workers with tia_core beside, the only schedule that met the 20 minutes in every
+run.
+
+Sequencer at 1 ns clock edges
+-----------------------------
+
+The datasheet gave the clock input edges of 1 ns or less, while the frame bench ran 0.2
+ns. A copy of the frame bench with 1 ns clock edges was run with `signoff sim` at each
+corner. At tt and fast the sequencer dropped the cds
+pulse of frame 2 (the third fall of cds was not found, and window_max_us read 180),
+although the gains and error_pct held (1.56% at tt). At slow every window read 80.000
+us, and the run took 13379 time steps against 16273 with 0.2 ns edges. The flops take
+clk unbuffered. The datasheet now gives 0.2 ns, the edge that the frame bench runs,
+until the sequencer's netlist comes from the stock flow with its clock buffering and
+the frame bench passes with slower edges.
+

@@ -23,7 +23,7 @@ signoff/tia_core.toml`). The real-number model is not built yet.
 | Electrode potential vcm | 0.8 V, driven through 10 kOhm in the benches |
 | Electrode | 1 pF to ground |
 | Output load | 2 pF each |
-| Clock | 1 MHz, edges of 1 ns or less |
+| Clock | 1 MHz, edges of 0.2 ns (1 ns edges dropped a cds pulse at tt and fast, doc/failures.rst) |
 
 Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, R and C high), fast (ff, 1.98 V,
 70 C, R and C low).
