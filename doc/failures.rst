@@ -409,10 +409,10 @@ configurations were run:
      - 5151 s, 4984 s
      - 317 s, 513 s
    * - 9 for dipico_tia, tia_core beside on 1
-     - 5c98123, 24c1e3f, b2dbe3c, d93c9ff
-     - 1141 s, 1109 s, 1051 s, 1055 s
-     - 6616 s, 6852 s, 5938 s, 6755 s
-     - 277 s, 195 s, 254 s, 194 s
+     - 5c98123, 24c1e3f, b2dbe3c, d93c9ff, e50826a
+     - 1141 s, 1109 s, 1051 s, 1055 s, 1242 s
+     - 6616 s, 6852 s, 5938 s, 6755 s, 7318 s
+     - 277 s, 195 s, 254 s, 194 s, 281 s
    * - 8 for dipico_tia alone, tia_core on 3 from its fault phase
      - c32ff87
      - 1298 s
@@ -422,22 +422,51 @@ configurations were run:
 signoff divides the workers among the three faults. With 8 the layout fault gets two, so
 its three crosstalk corners take two runs (237 and 241 s beside tia_core's core runs,
 then 203 s in c32ff87). With 9 they run at once. The frame bench ran at 24.4 and 24.8
-time steps per second in the first two runs, 18.9 to 21.5 with nine workers and 22.0
-in c32ff87. Runs of the same `.ci/run` differ by up to 15% in bench time, about as much
-as the schedules do, so the machine's own speed varies from run to run. `.ci/run` keeps
-nine workers with tia_core beside, the only schedule that met the 20 minutes in every
-run.
+time steps per second in the first two runs, 18.0 to 21.5 with nine workers and 22.0
+in c32ff87. Runs of the same `.ci/run` differ by up to 23% in bench time, more than the
+schedules do, so the machine's own speed varies from run to run. A frame run at tt
+sharing the machine with three others took 669 s in the hour of e50826a, where the
+whole of a112cad's run had kept 24.4 time steps per second. `.ci/run` keeps nine workers
+with tia_core beside, which met the 20 minutes in four runs of five.
+
+The frame runs set the length of the spec phase, and the crosstalk runs that of the
+fault phase. These were tried on single runs to shorten them, and none was kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Run
+     - Result
+   * - frame bench with device bypass
+     - tt, slow and fast
+     - 17% faster, error_pct 29.4% at tt and 33.8% at slow
+   * - frame bench clock from a smooth source without breakpoints
+     - tt and slow
+     - 4761 time steps against 16273, but the sequencer failed (windows of -29 us)
+   * - frame bench with 2 ns clock edges through a clkbuf_4 before clk
+     - tt and fast
+     - 11923 time steps, but the windows read -14 and 86 us
+   * - psr_10k with a 2 us maximum step
+     - tt, ripple phase 0
+     - 10% faster, residual_mv 0.044 against 0.013, drift_mv 0.039 against 0.013
+   * - psr_10k with Gear integration
+     - tt, ripple phase 0
+     - 35% slower
+
 
 Sequencer at 1 ns clock edges
 -----------------------------
 
 The datasheet gave the clock input edges of 1 ns or less, while the frame bench ran 0.2
 ns. A copy of the frame bench with 1 ns clock edges was run with `signoff sim` at each
-corner. At tt and fast the sequencer dropped the cds
-pulse of frame 2 (the third fall of cds was not found, and window_max_us read 180),
-although the gains and error_pct held (1.56% at tt). At slow every window read 80.000
-us, and the run took 13379 time steps against 16273 with 0.2 ns edges. The flops take
-clk unbuffered. The datasheet now gives 0.2 ns, the edge that the frame bench runs,
-until the sequencer's netlist comes from the stock flow with its clock buffering and
-the frame bench passes with slower edges.
+corner. At tt and fast the sequencer dropped the cds pulse of frame 2 (the third fall of
+cds was not found, and window_max_us read 180), although the gains and error_pct held
+(1.56% at tt). At slow every window read 80.000 us, and the run took 13379 time steps
+against 16273 with 0.2 ns edges. A second copy with 2 ns edges through a clkbuf_4 in
+front of clk also failed, with windows of -14 and 86 us at tt and fast, so a sharper
+edge at the flops' clock pins alone does not mend it. The cause was not traced. The
+datasheet now gives 0.2 ns, the edge that the frame bench runs, until the sequencer's
+netlist comes from the stock flow with its clock tree and the frame bench passes with
+slower edges.
 
