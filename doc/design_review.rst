@@ -147,13 +147,13 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        side, dipico_tia.toml with one worker over the cores so that the layout fault
        runs its three corners at once.
      - tools/ci_times.py prints every bench's time and their sum after each
-       configuration in .ci/run. Eight clean-clone runs on 8 cores took 1029 to
-       1298 s (2574 s before), with 4984 to 7318 s of bench time in 65 runs for
+       configuration in .ci/run. Nine clean-clone runs on 8 cores took 1029 to
+       1348 s (2574 s before), with 4984 to 8342 s of bench time in 65 runs for
        dipico_tia.toml (9725 s before). The schedule that .ci/run keeps met the 20
-       minutes in four runs of five and the 6000 s in one, and the two other
+       minutes in four runs of six and the 6000 s in one, and the two other
        schedules met the 6000 s but missed the 20 minutes once each. The machine's
-       speed varied by about a fifth between runs (doc/failures.rst). Both targets
-       stay open in signoff/pending. The frame runs are the longest, 662 to 928 s.
+       speed changed by up to 40% between runs (doc/failures.rst). Both targets
+       stay open in signoff/pending. The frame runs are the longest, 662 to 1020 s.
    * - R12
      - The noise estimate was 0.946 pA against the 1 pA limit, with 0.88 pA from the
        integrating loop.

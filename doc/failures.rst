@@ -409,10 +409,10 @@ configurations were run:
      - 5151 s, 4984 s
      - 317 s, 513 s
    * - 9 for dipico_tia, tia_core beside on 1
-     - 5c98123, 24c1e3f, b2dbe3c, d93c9ff, e50826a
-     - 1141 s, 1109 s, 1051 s, 1055 s, 1242 s
-     - 6616 s, 6852 s, 5938 s, 6755 s, 7318 s
-     - 277 s, 195 s, 254 s, 194 s, 281 s
+     - 5c98123, 24c1e3f, b2dbe3c, d93c9ff, e50826a, e4923b9
+     - 1141 s, 1109 s, 1051 s, 1055 s, 1242 s, 1348 s
+     - 6616 s, 6852 s, 5938 s, 6755 s, 7318 s, 8342 s
+     - 277 s, 195 s, 254 s, 194 s, 281 s, 297 s
    * - 8 for dipico_tia alone, tia_core on 3 from its fault phase
      - c32ff87
      - 1298 s
@@ -422,12 +422,13 @@ configurations were run:
 signoff divides the workers among the three faults. With 8 the layout fault gets two, so
 its three crosstalk corners take two runs (237 and 241 s beside tia_core's core runs,
 then 203 s in c32ff87). With 9 they run at once. The frame bench ran at 24.4 and 24.8
-time steps per second in the first two runs, 18.0 to 21.5 with nine workers and 22.0
-in c32ff87. Runs of the same `.ci/run` differ by up to 23% in bench time, more than the
-schedules do, so the machine's own speed varies from run to run. A frame run at tt
-sharing the machine with three others took 669 s in the hour of e50826a, where the
-whole of a112cad's run had kept 24.4 time steps per second. `.ci/run` keeps nine workers
-with tia_core beside, which met the 20 minutes in four runs of five.
+time steps per second in the first two runs, 16.5 to 21.5 with nine workers and 22.0
+in c32ff87. Runs of the same `.ci/run` differ by up to 40% in bench time, more than the
+schedules do, because the machine's own speed changes. Eight copies of one offset
+sample run at once took 12.4 s each two hours before the run of e4923b9 and 19.2 s
+right after it (10.1 s and 12.0 s for one copy alone). `.ci/run` keeps nine workers with
+tia_core beside. That schedule met the 20 minutes in its first four runs and missed it
+in the last two, whose frame runs kept only 18.0 and 16.5 time steps per second.
 
 The frame runs set the length of the spec phase, and the crosstalk runs that of the
 fault phase. These were tried on single runs to shorten them, and none was kept:
