@@ -95,7 +95,7 @@ doc/tia_core_layout.png from the layout.
 | vcm | input | electrode potential, 0.8 V |
 | el1 to el4 | input | electrodes (summing nodes); oxidation current leaves the node |
 | out1 to out4 | output | sampled outputs, valid from +98.5 us to +108.5 us of each frame |
-| clk | input | 1 MHz, edges of 0.2 ns, because the flops take it without a buffer (1 ns edges dropped a cds pulse at tt and fast) |
+| clk | input | 1 MHz, edges of 0.2 ns (1 ns edges dropped a cds pulse at tt and fast, doc/failures.rst) |
 | rst_n | input | asynchronous reset, active low; the integrators stay in reset while it is low |
 | phi_rst | input | reset request, high in cycles 0 to 3 of each frame |
 | phi_smp | input | sample request, its rise in cycle 6 starts the window |
