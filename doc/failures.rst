@@ -381,7 +381,7 @@ Four ripple phases in one run
 
 A copy of psr_10k with frames 125 us apart, the integration window unchanged, gives
 each frame a ripple phase 90 degrees on from the one before, so one rippled run could
-replace four. Run with `signoff sim` at tt (ripple phase 0 and 90), it read the same
+replace four. Run with `signoff sim` at tt (ripple phase 0 and 90, extracted core), it read the same
 ripple phase 0.045 mV apart in frame 4 of one run and frame 5 of the other (0.308 and
 0.263 mV at phase 90, against 0.288 mV from the four-run bench), while its ripple-free
 frames 2 to 5 agreed within 0.001 mV. The two runs start the ripple at different
@@ -431,7 +431,8 @@ tia_core beside. That schedule met the 20 minutes in its first four runs and mis
 in the last two, whose frame runs kept only 18.0 and 16.5 time steps per second.
 
 The frame runs set the length of the spec phase, and the crosstalk runs that of the
-fault phase. These were tried on single runs to shorten them, and none was kept:
+fault phase. These were tried with `signoff sim` on copies of the decks (extracted core,
+the other blocks as schematics) to shorten them, and none was kept:
 
 .. list-table::
    :header-rows: 1
@@ -461,7 +462,7 @@ Sequencer at 1 ns clock edges
 
 The datasheet gave the clock input edges of 1 ns or less, while the frame bench ran 0.2
 ns. A copy of the frame bench with 1 ns clock edges was run with `signoff sim` at each
-corner. At tt and fast the sequencer dropped the cds pulse of frame 2 (the third fall of
+corner (extracted core, the sequencer from its gate netlist). At tt and fast the sequencer dropped the cds pulse of frame 2 (the third fall of
 cds was not found, and window_max_us read 180), although the gains and error_pct held
 (1.56% at tt). At slow every window read 80.000 us, and the run took 13379 time steps
 against 16273 with 0.2 ns edges. A second copy with 2 ns edges through a clkbuf_4 in
