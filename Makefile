@@ -57,14 +57,12 @@ crossings: logic layout
 	cat build/crossings/*.txt | grep -E '^(row |crossings:)'
 
 # crosstalk, gain and 10 kHz supply rejection over 10 fixed-seed mismatch samples at tt
-# The ripple runs at phase 0 alone, because each run already reads the worst phase.
 MISMATCH_BENCHES := crosstalk gain psr_10k
 
 mismatch: logic layout
 	mkdir -p build/mismatch
 	for bench in $(MISMATCH_BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 10 \
-	    $$([ $$bench = psr_10k ] && echo --at ripple_phase=0) > build/mismatch/$$bench.txt 2>&1 \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 10 > build/mismatch/$$bench.txt 2>&1 \
 	    || echo "mismatch: $$bench exited $$?" >> build/mismatch/$$bench.txt; \
 	done
 	cat build/mismatch/*.txt | grep -E '^(row |mismatch:|[a-z_0-9]+ tt mismatch)'

@@ -39,7 +39,7 @@ Cl4 out4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4
-tran 0.1u 1722u
+tran 0.1u 1726u
 
 * sampled step of every channel in frames 1 to 16
 * A failed meas keeps the value it had, so each one starts from a sentinel.
@@ -47,8 +47,8 @@ let sampled = vector(68)
 let missing = 0
 let frame = 1
 while frame <= 16
-  let t_clamp = 36e-6 + 100e-6*frame
-  let t_held = 121e-6 + 100e-6*frame
+  let t_clamp = 40e-6 + 100e-6*frame
+  let t_held = 125e-6 + 100e-6*frame
   foreach ch 1 2 3 4
     let clamp = 1e30
     let held = 1e30

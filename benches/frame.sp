@@ -1,7 +1,7 @@
 whole macro from power-up, two frames at zero current, then 40, 100, 170 and 240 pA
 * Frame n starts at 20 us + n x 100 us with the rise of phi_rst. The sequencer needs
-* three clock edges, so cds falls at +16.5 us and smp at +96.5 us. The clamp level is
-* read at +16 us and the held output at +101 us.
+* three clock edges, so cds falls at +20.5 us and smp at +100.5 us. The clamp level is
+* read at +20 us and the held output at +105 us.
 
 .include ../ip/dipico_tia.spice
 .include ../ip/tia_afe.spice
@@ -44,7 +44,7 @@ Cl4 out4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4 vdd i(Vsup) xdut.smp xdut.cds
-tran 0.1u 322u
+tran 0.1u 326u
 meas tran supply_level avg v(vdd) from=100u to=120u
 let half_supply = supply_level/2
 set threshold = "$&half_supply"
@@ -55,10 +55,10 @@ wrdata frame_outputs.txt v(out1) v(out2) v(out3) v(out4)
 
 * clamp level and held output of the second and third frames
 foreach ch 1 2 3 4
-  meas tran clamp2_$ch find v(out$ch) at=136u
-  meas tran held2_$ch find v(out$ch) at=221u
-  meas tran clamp3_$ch find v(out$ch) at=236u
-  meas tran held3_$ch find v(out$ch) at=321u
+  meas tran clamp2_$ch find v(out$ch) at=140u
+  meas tran held2_$ch find v(out$ch) at=225u
+  meas tran clamp3_$ch find v(out$ch) at=240u
+  meas tran held3_$ch find v(out$ch) at=325u
 end
 
 let gain1 = ((held3_1 - clamp3_1) - (held2_1 - clamp2_1))/40

@@ -30,12 +30,12 @@ Cl4 out4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4
-tran 0.1u 322u
+tran 0.1u 326u
 foreach ch 1 2 3 4
-  meas tran clamp2_$ch find v(out$ch) at=136u
-  meas tran held2_$ch find v(out$ch) at=221u
-  meas tran clamp3_$ch find v(out$ch) at=236u
-  meas tran held3_$ch find v(out$ch) at=321u
+  meas tran clamp2_$ch find v(out$ch) at=140u
+  meas tran held2_$ch find v(out$ch) at=225u
+  meas tran clamp3_$ch find v(out$ch) at=240u
+  meas tran held3_$ch find v(out$ch) at=325u
 end
 let gains = vector(4)
 let gains[0] = ((held3_1 - clamp3_1) - (held2_1 - clamp2_1))/250e-12/1e9
@@ -48,5 +48,14 @@ let spread_pct = (max_mv_pa/min_mv_pa - 1)*100
 echo "min_mv_pa = $&min_mv_pa"
 echo "max_mv_pa = $&max_mv_pa"
 echo "spread_pct = $&spread_pct"
+
+* zero-current frame against the clamp level
+let zero_max_mv = 0
+foreach ch 1 2 3 4
+  let zero = 1e3*(held2_$ch - clamp2_$ch)
+  echo "zero_mv_ch$ch = $&zero"
+  let zero_max_mv = max(zero_max_mv, abs(zero))
+end
+echo "zero_max_mv = $&zero_max_mv"
 .endc
 .end

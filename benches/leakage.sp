@@ -1,5 +1,5 @@
 leakage at the summing node with the integrator output at full scale
-* Channel 1 integrates 250 pA from the reset release at 26.5 us until 116 us, so int
+* Channel 1 integrates 250 pA from the reset release at 26.5 us until 120.5 us, so int
 * reaches full scale. The input then stops and the T-switch stays open for 1 ms.
 * Cint is taken from the ramp, the leakage from the drift that follows.
 
@@ -16,7 +16,7 @@ Rcm vcm_src vcm 10k
 Vrst rst_q 0 pwl(0 {vdd} 26.5u {vdd} 26.501u 0)
 Vmid mid_q 0 pwl(0 0 27.5u 0 27.501u {vdd})
 Vsmp smp_q 0 pwl(0 0 28.5u 0 28.501u {vdd})
-Vcds cds_q 0 pwl(0 0 28.5u 0 28.501u {vdd} 36.5u {vdd} 36.501u 0)
+Vcds cds_q 0 pwl(0 0 28.5u 0 28.501u {vdd} 40.5u {vdd} 40.501u 0)
 XDR1 rst_q 0 0 vdd vdd rst sky130_fd_sc_hd__buf_4
 XDR2 mid_q 0 0 vdd vdd mid sky130_fd_sc_hd__buf_4
 XDR3 smp_q 0 0 vdd vdd smp sky130_fd_sc_hd__buf_4
@@ -24,7 +24,7 @@ XDR4 cds_q 0 0 vdd vdd cds sky130_fd_sc_hd__buf_4
 
 XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
 
-Iel1 el1 0 pwl(0 0 20u 0 21u 250p 116u 250p 117u 0)
+Iel1 el1 0 pwl(0 0 20u 0 21u 250p 120.5u 250p 121.5u 0)
 Ce1 el1 0 1p
 Ce2 el2 0 1p
 Ce3 el3 0 1p
@@ -39,11 +39,11 @@ Cl4 out4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save xafe.int1 el1
-tran 0.5u 1130u 0 2u
+tran 0.5u 1135u 0 2u
 meas tran ramp_start find v(xafe.int1) at=40u
 meas tran ramp_end find v(xafe.int1) at=110u
-meas tran drift_start find v(xafe.int1) at=130u
-meas tran drift_end find v(xafe.int1) at=1130u
+meas tran drift_start find v(xafe.int1) at=135u
+meas tran drift_end find v(xafe.int1) at=1135u
 let cint = 250e-12*70e-6/(ramp_end - ramp_start)
 let cint_ff = cint*1e15
 let leak = cint*(drift_end - drift_start)/1000e-6

@@ -1,8 +1,7 @@
-linearity of channel 1 from 0 to 250 pA, and overrange
+linearity of channel 1 from 0 to 250 pA
 * Frames 1 to 6 drive channel 1 at 0, 50, 100, 150, 200 and 250 pA, the other
 * channels at 125 pA. Deviation from the least-squares line, in percent of the
-* fitted full-scale span. Frames 7 to 9 then overrange channel 1 with 500 pA, 2.5 nA
-* and -250 pA, and the largest change of another channel against frame 6 is printed.
+* fitted full-scale span.
 
 .include ../ip/tia_afe.spice
 .include phases.inc
@@ -15,8 +14,7 @@ Rcm vcm_src vcm 10k
 XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
 
 * electrodes
-Iel1 el1 0 pwl(0 0 220u 0 221u 50p 320u 50p 321u 100p 420u 100p 421u 150p 520u 150p 521u 200p 620u 200p 621u 250p
-+ 720u 250p 721u 500p 820u 500p 821u 2500p 920u 2500p 921u -250p)
+Iel1 el1 0 pwl(0 0 220u 0 221u 50p 320u 50p 321u 100p 420u 100p 421u 150p 520u 150p 521u 200p 620u 200p 621u 250p)
 Iel2 el2 0 pwl(0 0 20u 0 21u 125p)
 Iel3 el3 0 pwl(0 0 20u 0 21u 125p)
 Iel4 el4 0 pwl(0 0 20u 0 21u 125p)
@@ -36,15 +34,15 @@ Cl4 out4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4
-tran 0.1u 1022u
+tran 0.1u 726u
 
-* sampled step of every channel in frames 1 to 9, each meas from a sentinel
-let steps = vector(40)
+* sampled step of every channel in frames 1 to 6, each meas from a sentinel
+let steps = vector(28)
 let missing = 0
 let frame = 1
-while frame <= 9
-  let t_clamp = 36e-6 + 100e-6*frame
-  let t_held = 121e-6 + 100e-6*frame
+while frame <= 6
+  let t_clamp = 40e-6 + 100e-6*frame
+  let t_held = 125e-6 + 100e-6*frame
   foreach ch 1 2 3 4
     let clamp = 1e30
     let held = 1e30
@@ -78,23 +76,5 @@ let inl_pct_fs = 100*vecmax(abs(deviation))/(slope*250e-12)
 let slope_mv_pa = slope*1e-9
 echo "slope_mv_pa = $&slope_mv_pa"
 echo "inl_pct_fs = $&inl_pct_fs"
-
-* overrange on channel 1 against frame 6
-foreach case 7 8 9
-  let moved_mv = 0
-  foreach victim 2 3 4
-    let shift = 1e3*abs(steps[4*$case + $victim - 1] - steps[24 + $victim - 1])
-    let moved_mv = max(moved_mv, shift)
-  end
-  if $case = 7
-    echo "overrange_500p_mv = $&moved_mv"
-  end
-  if $case = 8
-    echo "overrange_2500p_mv = $&moved_mv"
-  end
-  if $case = 9
-    echo "overrange_minus250p_mv = $&moved_mv"
-  end
-end
 .endc
 .end

@@ -179,7 +179,7 @@ let inband_pa = 1e12*$i_band
 let follower_pa = 1e12*sqrt(2*$v_follower_sq)/gain
 let tau = 1/(2*pi*$f_loop)
 let reset_full_pa = 1e12*sqrt($kt*$csum)/t_int
-let reset_residual_pa = reset_full_pa*exp(-9e-6/tau)
+let reset_residual_pa = reset_full_pa*exp(-13e-6/tau)
 
 let in_rms_pa = sqrt(loop_pa^2 + ktc_clamp_pa^2 + ktc_sample_pa^2 + inband_pa^2
 + + follower_pa^2 + reset_residual_pa^2)

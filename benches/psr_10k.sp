@@ -1,19 +1,17 @@
 supply rejection at 10 kHz, four ripple phases read against a ripple-free run of the same sample
 * dev_mv is the largest shift of a sampled step at any ripple phase. The shifts read at
-* phase_deg, +90, +180 and +270 degrees are fitted as c + a cos(phase) + b sin(phase),
-* and dev_mv is |c| + sqrt(a^2 + b^2). residual_mv is the part of the four shifts that
-* this form leaves.
+* 0, 90, 180 and 270 degrees are fitted as c + a cos(phase) + b sin(phase), and dev_mv
+* is |c| + sqrt(a^2 + b^2). residual_mv is the part of the four shifts that this form
+* leaves.
 
 .include ../ip/tia_afe.spice
 .include phases.inc
-
-.param phase_deg = {ripple_phase}
 
 * ripple, amplitude and phase set by alter
 * The amplitude rises linearly over exactly one period, so the ripple never steps and
 * its start leaves no net charge on the slow nA bias lines at any phase.
 Vripple ripple_on 0 1
-Vphase phase 0 {phase_deg}
+Vphase phase 0 0
 Bsup vsup 0 v = {vdd} + v(ripple_on)*0.01*min(time/100u, 1)*sin(2*pi*1e4*(time - 20u) + v(phase)*pi/180)
 Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
@@ -43,13 +41,13 @@ save out1 out2 out3 out4
 * ripple-free run, frames 1 and 2
 * alter keeps the parsed circuit, so every run holds the same mismatch sample.
 alter vripple dc = 0
-tran 0.1u 322u 0 1u
+tran 0.1u 326u 0 1u
 let missing = 0
 let step_free = vector(8)
 foreach ch 1 2 3 4
   foreach frame 1 2
-    let t_clamp = 36e-6 + 100e-6*$frame
-    let t_held = 121e-6 + 100e-6*$frame
+    let t_clamp = 40e-6 + 100e-6*$frame
+    let t_held = 125e-6 + 100e-6*$frame
     let clamp = 1e30
     let held = 1e30
     meas tran clamp find v(out$ch) at=$&t_clamp
@@ -61,7 +59,6 @@ foreach ch 1 2 3 4
   end
 end
 set free = $curplot
-let phase_start = @vphase[dc]
 let shift = vector(16)
 alter vripple dc = 1
 
@@ -70,16 +67,15 @@ alter vripple dc = 1
 * to settle.
 foreach offset 0 90 180 270
   setplot {$free}
-  let phase_now = phase_start + $offset
-  alter vphase dc = $&phase_now
-  tran 0.1u 322u 0 1u
+  alter vphase dc = $offset
+  tran 0.1u 326u 0 1u
   let step = vector(4)
   let missing = 0
   foreach ch 1 2 3 4
     let clamp = 1e30
     let held = 1e30
-    meas tran clamp find v(out$ch) at=236e-6
-    meas tran held find v(out$ch) at=321e-6
+    meas tran clamp find v(out$ch) at=240e-6
+    meas tran held find v(out$ch) at=325e-6
     if abs(clamp) > 1e29 | abs(held) > 1e29
       let missing = missing + 1
     end

@@ -40,13 +40,13 @@ save out1 out2 out3 out4
 * still carries the start of the ripple and is not read.
 foreach ripple 1 0
   alter vripple dc = $ripple
-  tran 0.1u 822u 0 1u
+  tran 0.1u 826u 0 1u
   let missing = 0
   let step = vector(24)
   foreach ch 1 2 3 4
     foreach frame 2 3 4 5 6 7
-      let t_clamp = 36e-6 + 100e-6*$frame
-      let t_held = 121e-6 + 100e-6*$frame
+      let t_clamp = 40e-6 + 100e-6*$frame
+      let t_held = 125e-6 + 100e-6*$frame
       let clamp = 1e30
       let held = 1e30
       meas tran clamp find v(out$ch) at=$&t_clamp

@@ -61,7 +61,7 @@ Rdc4 el4 int4 100g
 Vcap cap_a 0 dc 0 ac 1
 XCAP cap_a 0 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27
 Vcapx capx_a 0 dc 0 ac 1
-XCAPX capx_a 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XCAPX capx_a 0 sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
 
 .options gmin=1e-15
 .control
@@ -73,13 +73,13 @@ op
 let supply = v(vsup)
 set supply = "$&supply"
 
-* start level and the full-scale level after 90 us at 250 pA
+* start level and the full-scale level after 94 us at 250 pA
 ac lin 1 1meg 1meg
 let cint = mean(-imag(i(Vcap))/(2*pi*frequency))
 let cx = mean(-imag(i(Vcapx))/(2*pi*frequency))
 let start_shift = -0.8*cx/cint
-let mid_shift = start_shift + 125e-12*90e-6/cint
-let fs_shift = start_shift + 250e-12*90e-6/cint
+let mid_shift = start_shift + 125e-12*94e-6/cint
+let fs_shift = start_shift + 250e-12*94e-6/cint
 let start_level = 0.8 + start_shift
 let fs_level = 0.8 + fs_shift
 let cint_ff = cint*1e15

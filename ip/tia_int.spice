@@ -11,9 +11,9 @@ XS3 tee mid vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * start level
 * The shift plate is held at vss during the reset and moved to vcm as the reset opens.
-* The charge it puts on the summing node moves out 0.3 V below vcm, so the 90 us
+* The charge it puts on the summing node moves out 0.33 V below vcm, so the 94 us
 * between the reset and the sample fit under 1.62 V at the fast corner.
-XCX sum shift sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, 0.8 V x 15 / 40 = 0.3 V
+XCX sum shift sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 $ 16.5 fF, 0.8 V x 16.5 / 40 = 0.33 V
 XSL shift rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSH shift rst_b vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIN rst_b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -23,7 +23,7 @@ set fold_columns {1 2 3 4 0 0 0 0 4 3 2 1}
 set fold_spares {0 2 4 7 8 10}
 set cint_side 4.27
 set cl_side 25
-set cx_side 2.6
+set cx_side 2.72
 set cint_cover 10
 set cx_cover 10
 set cl_cover 3

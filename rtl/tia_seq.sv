@@ -1,6 +1,6 @@
 module tia_seq #(
-    parameter int SMP_CYCLES = 88,
-    parameter int CDS_CYCLES = 8
+    parameter int SMP_CYCLES = 92,
+    parameter int CDS_CYCLES = 12
 ) (
     input  logic clk,
     input  logic rst_n,

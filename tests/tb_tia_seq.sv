@@ -110,9 +110,9 @@ module tb_tia_seq;
         #0.01;
         if (t_cds_rise != t_smp_rise) fail("cds did not rise with smp");
         if (rst_n !== 1'b1) begin
-        end else if (t_smp_fall - t_smp_rise == 88 * PERIOD) begin
+        end else if (t_smp_fall - t_smp_rise == 92 * PERIOD) begin
             full_seen++;
-            if (t_cds_fall - t_cds_rise != 8 * PERIOD)
+            if (t_cds_fall - t_cds_rise != 12 * PERIOD)
                 fail($sformatf("cds high for %0.3f ns", t_cds_fall - t_cds_rise));
             if (t_smp_fall - t_cds_fall != 80 * PERIOD)
                 fail($sformatf("window of %0.3f ns", t_smp_fall - t_cds_fall));

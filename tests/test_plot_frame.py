@@ -28,11 +28,11 @@ STEPS_V = np.array([
 
 
 def known_waveform():
-    # Each frame ramps from +5 us to +105 us, so both reads of a frame fall on
+    # Each frame ramps from +10 us to +110 us, so both reads of a frame fall on
     # one ramp. The 0.7 us grid keeps every read time off grid, so a nearest
     # point read would miss the step.
-    ramp_starts = [25.0, 125.0, 225.0]
-    time_us = np.unique(np.concatenate([np.arange(461) * 0.7, ramp_starts]))
+    ramp_starts = [30.0, 130.0, 230.0]
+    time_us = np.unique(np.concatenate([np.arange(470) * 0.7, ramp_starts]))
     outputs = np.full((4, time_us.size), COMMON_V)
     for frame, start in enumerate(ramp_starts):
         inside = time_us >= start
@@ -65,8 +65,8 @@ def run(*args):
 # known answer
 
 def test_read_times():
-    assert plot_frame.read_times_us(1) == (136.0, 221.0)
-    assert plot_frame.read_times_us(2) == (236.0, 321.0)
+    assert plot_frame.read_times_us(1) == (140.0, 225.0)
+    assert plot_frame.read_times_us(2) == (240.0, 325.0)
 
 
 def test_round_trip(known_file):
@@ -177,4 +177,4 @@ def test_run_too_short(tmp_path, capsys):
     path = tmp_path / "short.txt"
     write_rows(path, time[keep], outputs[:, keep])
     assert plot_frame.main([str(path), str(tmp_path / "frame.png")]) != 0
-    assert "read time 321 us is outside" in capsys.readouterr().err
+    assert "read time 325 us is outside" in capsys.readouterr().err

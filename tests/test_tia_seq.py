@@ -99,8 +99,8 @@ def test_outputs_come_from_flops(gates):
 
 
 MUTANTS = {
-    "long_window": ("SMP_CYCLES = 88", "SMP_CYCLES = 89", "smp ended after 89000"),
-    "long_clamp": ("CDS_CYCLES = 8", "CDS_CYCLES = 9", "cds high for 9000"),
+    "long_window": ("SMP_CYCLES = 92", "SMP_CYCLES = 93", "smp ended after 93000"),
+    "long_clamp": ("CDS_CYCLES = 12", "CDS_CYCLES = 13", "cds high for 13000"),
     "no_look_ahead": ("mid <= !(rst_meta || rst_sync || rst);", "mid <= !(rst_sync || rst);", "before rst rose"),
     "early_mid": ("mid <= !(rst_meta || rst_sync || rst);", "mid <= !(rst_meta || rst_sync);", "mid rose"),
     "no_interlock": ("end else if (rst_sync) begin", "end else if (1'b0) begin", "smp and rst both high"),
