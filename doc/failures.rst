@@ -472,3 +472,47 @@ datasheet now gives 0.2 ns, the edge that the frame bench runs, until the sequen
 netlist comes from the stock flow with its clock tree and the frame bench passes with
 slower edges.
 
+Hold droop at the fast corner with a low supply
+-----------------------------------------------
+
+At the fast corner with vdd = 1.62 V the sh bench read 1.79 mV of droop on its top
+frame, against 0.011 and 0.007 mV on its other two frames. That bench held the plate
+at 1.40 V, 0.24 V above the highest level that int reaches in the macro (1.16 V), so
+the precharge and sample pfets were held off by only 0.22 V as well. The bench now
+ramps int from the start level (0.47 V) to 0.70, 0.93 and 1.16 V, each ramp from the
+reset release to the fall of smp as in the macro, and reads the droop over the
+output's valid time, +102.5 to +108.5 us. On the first clamp its top frame then drooped
+by 0.138 mV, over the 0.1 mV allowed.
+
+In that frame the follower gate floats at 1.380 V, so the clamp pfet XPC, with its gate
+at vdd, is held off by only 0.24 V. A one-device operating point at the same corner,
+source at 1.375 V and drain at vcm, gave 0.709 pA through the minimum-length pfet. The
+follower gate sees about 40 fF at fast, mostly the hold capacitor in series with the
+plate capacitor, so that current alone gives about 0.1 mV in 6 us.
+
+XPC is now l=0.5, which cuts W/L by 3.3 and lowers DIBL. The same operating point gives
+0.066 pA of the opposite sign, into the gate node, so the channel no longer dominates.
+The sample switch keeps its minimum length, because its charge injection grows with
+int's level and would move the gain. The precharge pair is held off by 0.46 V at the
+top level and was left as it was. The figures below come from `signoff sim
+signoff/dipico_tia.toml sh --corner CORNER` (with `--at vdd=1.62` for the last row),
+with tia_sh as a schematic, and give droop_mv, the largest magnitude over the four
+levels.
+
+==================  ================  ===============
+Corner              l=0.15, mV        l=0.5, mV
+==================  ================  ===============
+tt                  0.0029            0.0029
+slow                0.0002            0.0002
+fast                0.0205            0.0203
+fast, vdd = 1.62 V  0.1378            0.0096
+==================  ================  ===============
+
+At the fast 1.62 V crossing the top frame now droops by 0.0032 mV, and the largest
+figure is the flat frame's. A scratch copy of the bench at reltol 1e-5 gave 0.0097 mV
+there. The hold and follower gain of the top ramp (gain) moved from 0.9799 to 0.9794 at
+fast and by less than 0.0002 elsewhere. With the extracted core, `signoff sim
+signoff/dipico_tia.toml gain --corner CORNER` gives the same min_mv_pa and max_mv_pa
+within 0.0002 mV/pA at tt, slow and fast (2.2840 to 2.2842 mV/pA at fast), and
+zero_max_mv moves from 7.15 to 7.27 mV at fast, from 8.34 to 8.20 mV at slow and from
+6.49 to 6.54 mV at tt.

@@ -39,6 +39,8 @@ XNT3 track trackb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XPT3 track trackb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * sample switch
+* Both devices stay at minimum length. Their channel charge lands on the plate as smp
+* opens and grows with int's level, so a longer switch would move the gain.
 XNS in track plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum charge, passes the reset level
 XPS in trackb plate vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum charge, passes the top of int
 
@@ -59,8 +61,11 @@ XCH gate plate sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, k near 0.98
 XCP plate vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, also loads int
 
 * clamp to vcm
+* In the hold the follower gate rises to about 1.375 V, so at vdd = 1.62 V the pfet is
+* held off by only 0.245 V. At l=0.15 its leakage at ff and 70 C drooped the output
+* by 0.14 mV over the valid time. The long channel cuts both W/L and DIBL.
 XNC gate cds vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, always switches at vcm
-XPC gate cdsb vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, conducts at slow where the nmos barely does
+XPC gate cdsb vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ conducts at slow where the nmos barely does, long for leakage
 
 * follower, body on source in its own p-well
 XNF vdd gate out out sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion keeps the sink 0.25 V up at slow
