@@ -32,6 +32,16 @@ XSH2 int2 out2 vcm smp cds vbsf vdd 0 tia_sh
 XSH3 int3 out3 vcm smp cds vbsf vdd 0 tia_sh
 XSH4 int4 out4 vcm smp cds vbsf vdd 0 tia_sh
 
+* follower gates at the clamp level
+* With the clamp open the gates have no dc path. At fast with a 1.62 V supply the
+* operating point left them near 0.36 V, with the follower off and its sink in triode.
+* These resistors give the gates the level that the clamp leaves at the release. Their
+* ac value keeps them open in the ac and noise runs, and they make no noise.
+Rgate1 xsh1.gate vcm 1meg ac=1e18 noisy=0
+Rgate2 xsh2.gate vcm 1meg ac=1e18 noisy=0
+Rgate3 xsh3.gate vcm 1meg ac=1e18 noisy=0
+Rgate4 xsh4.gate vcm 1meg ac=1e18 noisy=0
+
 * shared-line loads as in tia_afe
 CB1 vbn 0 20f
 CB2 vbnc 0 20f
@@ -77,7 +87,7 @@ set num_threads=1
 echo "gmin = 1e-15"
 set t_int = 80e-6
 set rf = 2.05e9
-set figures = ( kt cint chold cplate csum k_hold k_asf f_loop v_release v_sample i_band v_follower_sq )
+set figures = ( gate_v kt cint chold cplate csum k_hold k_asf f_loop v_release v_sample i_band v_follower_sq )
 foreach name $figures
   set $name = 0
 end
@@ -90,6 +100,8 @@ echo "temp_c = $&temp_c"
 let vdd_level = v(vsup)
 set kt = "$&kt"
 set vdd_level = "$&vdd_level"
+let gate_v = v(xsh1.gate)
+set gate_v = "$&gate_v"
 ac lin 1 1meg 1meg
 let cint = mean(-imag(i(Vcint))/(2*pi*frequency))
 let chold = mean(-imag(i(Vchold))/(2*pi*frequency))
@@ -155,7 +167,7 @@ set v_follower_sq = "$&v_follower_sq"
 
 * Every measured quantity must be positive. A failed meas or analysis leaves zero,
 * or nan, behind and the run stops here instead of printing a sum.
-set values = ( $kt $cint $chold $cplate $csum $k_hold $k_asf $f_loop $v_release $v_sample $i_band $v_follower_sq )
+set values = ( $gate_v $kt $cint $chold $cplate $csum $k_hold $k_asf $f_loop $v_release $v_sample $i_band $v_follower_sq )
 foreach value $values
   let good = 0
   let good = $value > 0
@@ -193,6 +205,7 @@ let gain_mv_pa = 1e-9*gain
 let v_release_uv = 1e6*$v_release
 let v_sample_uv = 1e6*$v_sample
 let v_follower_uv = 1e6*sqrt($v_follower_sq)
+echo "gate_v = $gate_v"
 echo "cint_ff = $&cint_ff"
 echo "chold_ff = $&chold_ff"
 echo "cplate_ff = $&cplate_ff"
