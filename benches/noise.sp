@@ -77,7 +77,7 @@ XCINT cint_a 0 sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27
 Vchold chold_a 0 dc 0 ac 1
 XCHOLD chold_a 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 Vcplate cplate_a 0 dc 0 ac 1
-XCPLATE cplate_a 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCPLATE cplate_a 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * circuit temperature
 Btemp temp_c 0 v=temper

@@ -102,14 +102,20 @@ echo "one_pct = $&one_pct"
 
 * every channel in the frame after each overranged frame
 * after_pct_NC is channel C in frame N, signed.
-let recovery_pct = 0
+let recovery_one_pct = 0
+let recovery_two_pct = 0
 foreach case 4 6 8
   foreach ch 1 2 3 4
     let share = 100*(steps[4*$case + $ch - 1] - reference[$ch - 1])/reference[$ch - 1]
     echo "after_pct_$case$ch = $&share"
-    let recovery_pct = max(recovery_pct, abs(share))
+    if $case < 8
+      let recovery_one_pct = max(recovery_one_pct, abs(share))
+    else
+      let recovery_two_pct = max(recovery_two_pct, abs(share))
+    end
   end
 end
-echo "recovery_pct = $&recovery_pct"
+echo "recovery_one_pct = $&recovery_one_pct"
+echo "recovery_two_pct = $&recovery_two_pct"
 .endc
 .end

@@ -161,5 +161,25 @@ foreach level 0 1 2
 end
 echo "pm_integrate_deg = $pm_worst"
 echo "a0_min_db = $a0_worst"
+
+* shared mirror with channel 1 cut off
+* A probe offset of -1.5 V drives channel 1's loop into its top rail, so its input gate
+* ends well below vcm, as it does once an overranged int has saturated.
+alter Vshift dc = 0
+op
+let mirror_on = @m.xota.xms0.msky130_fd_pr__nfet_01v8[id]
+set mirror_on = "$&mirror_on"
+alter Vprobe dc = -1.5
+op
+let mirror_cut = @m.xota.xms0.msky130_fd_pr__nfet_01v8[id]
+let mirror_on = $mirror_on
+let cut_gate_v = v(inn1)
+if mirror_on <= 0 | cut_gate_v > 0.7
+  echo "stability.measure = failed (mirror $&mirror_on A, cut-off gate at $&cut_gate_v V)"
+  quit 1
+end
+let mirror_cut_pct = 100*mirror_cut/mirror_on
+echo "cut_gate_v = $&cut_gate_v"
+echo "mirror_cut_pct = $&mirror_cut_pct"
 .endc
 .end

@@ -516,3 +516,65 @@ signoff/dipico_tia.toml gain --corner CORNER` gives the same min_mv_pa and max_m
 within 0.0002 mV/pA at tt, slow and fast (2.2840 to 2.2842 mV/pA at fast), and
 zero_max_mv moves from 7.15 to 7.27 mV at fast, from 8.34 to 8.20 mV at slow and from
 6.49 to 6.54 mV at tt.
+
+Overranged channel that moved the others through the shared tail
+------------------------------------------------------------------
+
+With channel 1 at 2.5 nA, int1 reaches its rail early in the window and el1 then falls
+at about 2 mV/us, so the first input turns off. Its share of the fixed tail moves to
+the other five shares, and the tail node falls by about 7 mV (n Ut ln 1.2 in weak
+inversion). Each live input keeps its gate at vcm, so the gate charge that follows
+the tail is taken out of its own Cint. On the extracted core with 10 um by 4 um input
+devices the other channels read 9.3% high in that frame at tt (the overrange bench,
+`signoff sim signoff/dipico_tia.toml overrange --corner tt`). The plan had put this
+down to the shared mirror starving, but 44 and 40 tail units left the figure at 8.1%
+on the schematic (`signoff sim ... overrange --corner tt --schematic` on scratch
+copies), while two channels at 2.5 nA improved from 66% to 19%.
+
+A tail regulated from the shared mirror (four tail units with their gates on mir)
+held the tail node within about 1 mV and gave 1.17% at tt on the schematic, but it
+also removed the mirror's boost that pulls an overranged int back down during the
+reset, and channel 1 read -103% in the next frame, stuck at its bottom rail. That
+scratch copy was not kept.
+
+The input devices are now 4 um by 1.5 um, with the same W/L and so the same
+transconductance, which leaves far less gate charge to move. The same run on the
+extracted core gives 0.075% at tt, 0.11% at slow and 0.65% at fast. The cost is 2.6
+times the offset spread and more 1/f noise (below).
+
+Summing nodes coupled through neighbouring input pairs
+--------------------------------------------------------
+
+The first extraction after the input devices were shortened gave 1.50% at fast for
+the overrange case above, against 0.53% on the schematic. el1 and el2 had 0.52 fF
+between them and el3 and el4 0.67 fF, where every other pair had about 0.15 fF. In
+normal operation every electrode sits at vcm and this coupling does nothing, but the
+overranged electrode falls by about 0.15 V, and 0.5 fF then puts about 2 mV on the
+neighbour's int. The input row placed channels 1 and 2, and 3 and 4, side by side. A
+dummy pair on the tail (gate, drain and source on tail) now separates every two
+channels in the row, D 1 x 2 SS 3 x 4 4 x 3 SS 2 x 1 D, which takes el1 to el2 to 0.23 fF
+and el3 to el4 to 0.31 fF. The rest of the excess over 0.15 fF was not traced.
+
+Sample-switch charge on every reading
+-------------------------------------
+
+After the later clamp release the zero-current frame still read -6.4 mV at tt on the
+extracted core. A waveform run (a scratch copy of the gain bench at tt, saving int1,
+the plate and the follower gate) split it into 1.7 mV of settling left at the clamp
+release and -4.3 mV from the sample switch opening onto the 54 fF plate node at the
+fall of smp. The plate capacitor is now 150 fF, which takes that step to -1.6 mV.
+
+Slow settling and recovery with the larger plate
+------------------------------------------------
+
+With 150 fF on the plate the plate's join to int is larger and the loop slower, and
+on the extracted core the zero-current frame read -4.2 mV at tt and -6.5 mV at slow
+(the gain bench). At slow the frame after one 2.5 nA frame also read -79% on channel
+1 (the overrange bench). At 1.62 V the T-switch's nmos devices pass int's rail only
+weakly, the reset loop had to pull C_L down from about 1.5 V through the output sink,
+and el1 was still 34 mV above vcm when the reset opened, so int1 went to its bottom
+rail for the whole frame. C_L is now 1.0 pF in place of 1.26 pF. The same runs then
+give 3.3 mV at tt and 3.6 mV at slow for the zero-current frame, and 0.16% at slow for
+the frame after the overranged one. The noise estimate rose to 0.76 pA at tt with
+5 um by 1.5 um inputs and to 0.83 pA with the 4 um by 1.5 um inputs that were kept
+(`signoff sim signoff/dipico_tia.toml noise --corner tt`, extracted core).

@@ -2,7 +2,7 @@
 
 * integration and load capacitors
 XCI sum out sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 $ 39 fF, 1 fF of drawn contact and wiring to out brings it to 40 fF and 1.95 mV/pA, top plate on sum
-XCL out vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.26 pF, about 1.5 pF with the clamped hold capacitor, sets the sampled loop noise
+XCL out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, about 1.35 pF with the clamped hold and plate capacitors, sets the sampled loop noise
 
 * t-switch
 XS1 out rst tee vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 35 kOhm at ss, 1.62 V

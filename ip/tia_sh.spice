@@ -58,7 +58,8 @@ XCH gate plate sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, k near 0.98
 * Once smp opens, the plate and the follower gate float as one island held only by
 * this capacitor. Without it the sample switch moves the output by tens of mV, with
 * a slope of 15% over the input level, and femtoamperes of leakage show as droop.
-XCP plate vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, also loads int
+* At 50 fF the charge of the opening switch still put -4.3 mV on every reading.
+XCP plate vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 150 fF, also loads int
 
 * clamp to vcm
 * In the hold the follower gate rises to about 1.375 V, so at vdd = 1.62 V the pfet is

@@ -1,7 +1,7 @@
 # device list of ip/tia_ota.spice and ip/tia_int.spice
-set in_w 2.5
-set in_l 4
-set in_order {1 2 0 0 3 4 4 3 0 0 2 1}
+set in_w 1.0
+set in_l 1.5
+set in_order {1 x 2 0 0 3 x 4 4 x 3 0 0 2 x 1}
 set cas_w 4
 set cas_l 1
 set cas_count {2 1 1 1 1}
@@ -22,7 +22,7 @@ set fold_rows 6
 set fold_columns {1 2 3 4 0 0 0 0 4 3 2 1}
 set fold_spares {0 2 4 7 8 10}
 set cint_side 4.27
-set cl_side 25
+set cl_side 22.2
 set cx_side 2.72
 set cint_cover 10
 set cx_cover 10
@@ -253,6 +253,10 @@ set drain_x {}
 for {set i 0} {$i < $in_count} {incr i} {
     set half [lindex $in_order $i]
     set xc [expr {($i - ($in_count - 1) / 2.0) * $in_pitch}]
+    if {$half eq "x"} {
+        dict set in_devs $i [fet n XDUM_sep$i [expr {$xc - $in_l - 0.435}] $in_y0 $in_w $in_l 2]
+        continue
+    }
     set dev [fet n XMI${half}_$i [expr {$xc - $in_l - 0.435}] $in_y0 $in_w $in_l 2]
     lassign [dict get $dev bottom] s1 s2
     rect metal1 [expr {$xc - 0.2}] $s1 [expr {$xc + 0.2}] $s2
@@ -284,8 +288,13 @@ for {set i 0} {$i < $in_count} {incr i} {
     set dev [dict get $in_devs $i]
     lassign [dict get $dev cols] c0 c1 c2
     set half [lindex $in_order $i]
-    sd_hook $c1 $ymid [line A d$half]
     sd_hook $c0 $ymid [line A tail]
+    if {$half eq "x"} {
+        sd_hook $c1 $ymid [line A tail]
+        gate_hook $dev top [line A tail] 1
+    } else {
+        sd_hook $c1 $ymid [line A d$half]
+    }
     if {$i == $in_count - 1} { sd_hook $c2 $ymid [line A tail] }
 }
 foreach dev [list $dummy_left $dummy_right] outer {0 1} {
