@@ -34,12 +34,15 @@ Cl4 out4 0 2p
 * hold nodes at slow, which moved single pairs by 0.03%. A maximum step above 0.1 us does
 * the same. The supply rises in 1 us, because at this reltol a 10 us ramp spends minutes
 * in picosecond steps while the supply is still below a threshold voltage.
+* The run starts from every node at 0 V (uic), the state of the macro with its supply
+* off. An operating point with the supply at 0 V failed at slow, and ngspice's transient
+* fallback then left the nodes without a dc path wherever it stopped.
 .options gmin=1e-15 klu reltol=1e-4
 .control
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4
-tran 0.1u 1726u
+tran 0.1u 1726u uic
 
 * sampled step of every channel in frames 1 to 16
 * A failed meas keeps the value it had, so each one starts from a sentinel.
