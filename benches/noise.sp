@@ -101,7 +101,12 @@ let vdd_level = v(vsup)
 set kt = "$&kt"
 set vdd_level = "$&vdd_level"
 let gate_v = v(xsh1.gate)
+let gate_offset = abs(v(xsh1.gate) - v(vcm))
 set gate_v = "$&gate_v"
+if gate_offset > 1e-3
+  echo "noise.gate_level = failed"
+  quit 1
+end
 ac lin 1 1meg 1meg
 let cint = mean(-imag(i(Vcint))/(2*pi*frequency))
 let chold = mean(-imag(i(Vchold))/(2*pi*frequency))
