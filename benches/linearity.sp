@@ -29,12 +29,15 @@ Cl4 out4 0 2p
 
 * The supply rises in 1 us, because at reltol 1e-4 a 10 us ramp spends minutes in
 * picosecond steps while the supply is still below a threshold voltage.
+* The run starts from every node at 0 V (uic), the state of the macro with its supply
+* off. An operating point with the supply at 0 V failed at slow, and ngspice's transient
+* fallback then left the nodes without a dc path wherever it stopped.
 .options gmin=1e-15 klu reltol=1e-4
 .control
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4
-tran 0.1u 726u
+tran 0.1u 726u uic
 
 * sampled step of every channel in frames 1 to 6, each meas from a sentinel
 let steps = vector(28)
