@@ -472,3 +472,110 @@ datasheet now gives 0.2 ns, the edge that the frame bench runs, until the sequen
 netlist comes from the stock flow with its clock tree and the frame bench passes with
 slower edges.
 
+Follower gate without a level in the noise bench
+------------------------------------------------
+
+At the crossing fast_low_supply (ff, 1.62 V, 70 C) the noise bench gave 1.073 pA, over
+the 1 pA limit, with k_asf 0.108 and k_hold 0.906 where 0.97 and 0.98 were expected
+(`signoff sim benches/crossings.toml noise --corner fast_low_supply`, extracted core,
+the other blocks as schematics). The follower term alone read 0.906 pA, because the gain
+that refers it to the input had fallen to 0.259 mV/pA.
+
+In the integrating state of the bench the clamp is open, and the follower gate has no
+dc path. Its operating point is then set by junction leakage and gmin. At that crossing
+it settled at 0.364 V, which left the follower off and out1 at 6 mV with the sink in
+triode. At tt it settled at 0.871 V and at slow at 0.810 V, so the figures there were
+close to the circuit's.
+
+Each follower gate now has a noiseless resistor to vcm (1 MOhm, noisy=0) whose ac value
+is 1e18 Ohm. The operating point puts the gate at vcm, the level that the clamp leaves
+at the release, and the ac and noise runs still see the gate open. The resistor reaches
+the gate by its flattened name (xsh1.gate), which was checked on a copy of the run deck
+at the crossing: tied to 0.7 V in place of vcm, it moved out1 from 0.347 to 0.248 V.
+Without the ac value the same copy at tt gave k_hold 0.0127 at 10 kHz. The bench prints
+the gate's operating point as ``gate_v`` and fails when it is more than 1 mV from vcm
+(a copy with the gate tied to 0.79 V stopped with noise.gate_level = failed). The
+product netlists are unchanged.
+
+That command and `signoff sim signoff/dipico_tia.toml noise --corner CORNER` at tt and
+slow gave these terms before and after the change.
+
+=====================  =========  =========  =========  =========  =========  =========
+Figure                 tt before  tt after   slow       slow       crossing   crossing
+                                             before     after      before     after
+=====================  =========  =========  =========  =========  =========  =========
+gate_v, V              (0.871)    0.8        (0.810)    0.8        (0.364)    0.8
+k_hold                 0.98402    0.98398    0.98604    0.98603    0.90561    0.98133
+k_asf                  0.97227    0.97188    0.97373    0.97364    0.10784    0.96881
+gain_mv_pa             1.9907     1.9899     1.7136     1.7134     0.25912    2.3277
+csum_pf                1.2274     1.2274     1.2290     1.2290     1.2284     1.2285
+tau_us                 2.6923     2.6923     3.2704     3.2704     2.5902     2.5625
+v_release_uv           704.15     704.15     570.04     570.04     871.55     871.55
+v_sample_uv            727.08     727.08     590.24     590.24     894.44     897.96
+v_follower_uv          154.41     154.41     162.61     162.61     166.07     166.07
+loop_pa                0.49435    0.49435    0.46628    0.46628    0.51977    0.52082
+ktc_clamp_pa           0.070304   0.070304   0.073201   0.073201   0.068552   0.068552
+ktc_sample_pa          0.13632    0.13631    0.14122    0.14122    0.11763    0.13345
+inband_pa              0.20044    0.20044    0.20436    0.20436    0.20247    0.20247
+follower_pa            0.10969    0.10974    0.13420    0.13421    0.90640    0.10090
+reset_full_pa          0.89148    0.89148    0.85101    0.85101    0.95359    0.95361
+reset_residual_pa      0.0071304  0.0071304  0.015980   0.015980   0.0063048  0.0059724
+in_rms_pa              0.56583    0.56584    0.55022    0.55022    1.0730     0.58735
+=====================  =========  =========  =========  =========  =========  =========
+
+The gate levels in parentheses are the floating operating points, read on copies of the
+run decks without the resistors. Capacitances, temperature and the clamp-closed terms
+(v_release_uv and v_follower_uv) do not depend on the gate's level and did not move.
+
+Crosstalk and linearity benches started from the transient fallback
+-------------------------------------------------------------------
+
+At slow the crosstalk bench's operating point, taken with the supply at 0 V, failed
+dynamic gmin stepping, true gmin stepping and source stepping, and ngspice's transient
+op gave the start (run.log holds "Transient op finished successfully", from which
+signoff makes its note). At tt and fast the same operating point converged by dynamic gmin
+stepping. The linearity bench, which starts in the same way, fell back at slow too.
+With the supply at 0 V every transistor is off and most nodes are held only by gmin
+(1e-15 S) and reverse junctions, so the start that the fallback leaves on such nodes is
+the solver's rather than the circuit's.
+
+Both benches now run their transient with uic, as the overrange bench already did. Every
+node starts at 0 V, which is the state of the macro with its supply off, and vcm, the
+bench phases and the 1 us supply ramp apply from the first time step. The frames,
+currents and read times are unchanged.
+
+`signoff sim signoff/dipico_tia.toml BENCH --corner CORNER` (extracted core, the other
+blocks as schematics) gave these figures, and no run.log of the new runs holds the
+fallback.
+
+=======  ===============  ===========  ===========  ===============
+Corner   Start            worst_pct    memory_pct   pair_spread_pct
+=======  ===============  ===========  ===========  ===============
+tt       operating point  0.078334     0.0099545    0.039222
+tt       uic              0.078334     0.0099545    0.039120
+slow     transient op     0.069230     0.024213     0.056079
+slow     uic              0.069349     0.023976     0.055754
+fast     operating point  0.074956     0.0053727    0.023733
+fast     uic              0.074956     0.0053727    0.023733
+=======  ===============  ===========  ===========  ===============
+
+=======  ===============  ===========  ===========
+Corner   Start            slope_mv_pa  inl_pct_fs
+=======  ===============  ===========  ===========
+tt       operating point  1.9594       0.026303
+tt       uic              1.9594       0.026289
+slow     transient op     1.6869       0.020599
+slow     uic              1.6869       0.020532
+=======  ===============  ===========  ===========
+
+Single pairs also moved at tt and fast, where the operating point had converged,
+because a start with every node at 0 V differs from that operating point. The largest
+change of any printed crosstalk figure was 0.0012 percentage points (memory_pct_ch2 at
+slow), and the largest of a pair 0.0009 (pct_21 at slow). At every corner worst_pct is
+above the figure of the earlier clamp release (0.044% at tt, 0.012% at slow and 0.056%
+at fast in the entry on outputs coupled through the array lines). The start does not
+explain the difference, and it was not traced.
+
+The gain, psr_1k, psr_10k, leakage and overrange benches showed no fallback at tt, and
+gain, psr_1k, psr_10k and leakage none at slow, so they keep their start. The overrange
+bench already starts with uic.
