@@ -56,8 +56,8 @@ crossings: logic layout
 	done; done
 	cat build/crossings/*.txt | grep -E '^(row |crossings:)'
 
-# crosstalk, gain and 10 kHz supply rejection over 10 fixed-seed mismatch samples at tt
-MISMATCH_BENCHES := crosstalk gain psr_10k
+# crosstalk, gain, overrange and 10 kHz supply rejection over 10 fixed-seed mismatch samples at tt
+MISMATCH_BENCHES := crosstalk gain overrange psr_10k
 
 mismatch: logic layout
 	mkdir -p build/mismatch

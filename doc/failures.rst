@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what was seen, its cause and the fix. All were met on the schematic
-while the first cut was brought up at typical.
+Each entry gives what was seen, its cause and the fix, with the run that showed it and
+whether it came from the schematic or the extracted core.
 
 OTA held in a dead state after power-up
 ---------------------------------------
@@ -537,9 +537,12 @@ reset, and channel 1 read -103% in the next frame, stuck at its bottom rail. Tha
 scratch copy was not kept.
 
 The input devices are now 4 um by 1.5 um, with the same W/L and so the same
-transconductance, which leaves far less gate charge to move. The same run on the
-extracted core gives 0.075% at tt, 0.11% at slow and 0.65% at fast. The cost is 2.6
-times the offset spread and more 1/f noise (below).
+transconductance, which leaves far less gate charge to move. On the schematic 5 um by
+2 um gave 0.50% at tt and 1.42% at fast, 5 um by 1.5 um 0.53% at fast and 4 um by 1.5 um
+0.16% at fast. The clean-clone run of 9654812, with the changes of the next two notes,
+gives 0.075% at tt, 0.11% at slow and 0.65% at fast on the extracted core. The cost is
+about 2.6 times the offset spread (1.92 to 2.00 mV sigma at tt) and more 1/f noise
+(below).
 
 Summing nodes coupled through neighbouring input pairs
 --------------------------------------------------------
@@ -572,11 +575,14 @@ on the extracted core the zero-current frame read -4.2 mV at tt and -6.5 mV at s
 1 (the overrange bench). At 1.62 V the T-switch's nmos devices pass int's rail only
 weakly, the reset loop had to pull C_L down from about 1.5 V through the output sink,
 and el1 was still 34 mV above vcm when the reset opened, so int1 went to its bottom
-rail for the whole frame. C_L is now 1.0 pF in place of 1.26 pF. The same runs then
-give 3.3 mV at tt and 3.6 mV at slow for the zero-current frame, and 0.16% at slow for
-the frame after the overranged one. The noise estimate rose to 0.76 pA at tt with
-5 um by 1.5 um inputs and to 0.83 pA with the 4 um by 1.5 um inputs that were kept
-(`signoff sim signoff/dipico_tia.toml noise --corner tt`, extracted core).
+rail for the whole frame. C_L is now 1.0 pF in place of 1.26 pF. With the 5 um by
+1.5 um inputs of that step the same runs gave 3.3 mV at tt and 3.6 mV at slow for the
+zero-current frame, 0.16% at slow for the frame after the overranged one, and a noise
+estimate of 0.76 pA at tt (`signoff sim signoff/dipico_tia.toml noise --corner tt`,
+extracted core). The overrange case then still read 1.03% at fast, so the inputs went
+to the 4 um by 1.5 um that were kept, and the clean-clone run of 9654812 gives 3.48 mV
+(tt) and 4.25 mV (slow) for the zero-current frame, 0.65% at fast for the overrange case
+and 0.83 pA for the noise estimate at tt.
 
 Follower gate without a level in the noise bench
 ------------------------------------------------

@@ -1,13 +1,14 @@
 Mismatch
 ========
 
-The offset rows hold their 30 fixed-seed samples in every sign-off run. Crosstalk, gain
-and 10 kHz supply rejection were also run over 10 fixed-seed mismatch samples at tt,
-once and outside CI, with `make mismatch`, which runs
+The offset rows hold their 30 fixed-seed samples in every sign-off run. Crosstalk, gain,
+overrange and 10 kHz supply rejection were also run over 10 fixed-seed mismatch samples
+at tt, once and outside CI, with `make mismatch`, which runs
 `signoff sim signoff/dipico_tia.toml BENCH --corner tt --samples 10` and keeps the
-output in build/mismatch/. Every run simulates tia_core from its extracted netlist and
-the other blocks as schematics. psr_10k runs at ripple phase 0 alone, because each run
-already reads the worst phase.
+output in build/mismatch/. The figures below are from that run on the circuits of commit
+9654812 (the overrange bench was added to the target in the same session and run the
+same way). Every run simulates tia_core from its extracted netlist and the other blocks
+as schematics.
 
 Gain
 ----
@@ -19,17 +20,22 @@ Gain
      - Nominal
      - 10 samples
    * - lowest channel gain (mV/pA)
-     - 1.954
-     - 1.945 to 1.954
+     - 1.948
+     - 1.941 to 1.949
    * - highest channel gain (mV/pA)
-     - 1.954
-     - 1.955 to 1.961
+     - 1.948
+     - 1.945 to 1.954
    * - spread between channels (%)
-     - 0.01
-     - 0.13 to 0.82
+     - 0.002
+     - 0.09 to 0.30
+   * - zero_max_mv, largest zero-current level (mV)
+     - 3.48
+     - 2.42 to 5.45
 
 Every sample stays inside the 1.6 to 2.4 mV/pA of the gain rows, and the channels of
-one sample agree within 0.82%.
+one sample agree within 0.30%. The zero-current level, which the project holds to 4 mV
+at tt on the nominal circuit, reaches 5.45 mV in the worst sample, because the offset
+of each channel's loop adds to the settling left at the clamp release.
 
 Crosstalk
 ---------
@@ -41,32 +47,54 @@ Crosstalk
      - Nominal
      - 10 samples
    * - worst_pct, worst of the twelve pairs (%)
-     - 0.043
-     - 0.018 to 0.096
+     - 0.078
+     - 0.074 to 0.081
    * - pair_spread_pct (%)
-     - 0.004
-     - 0.003 to 0.067
+     - 0.027
+     - 0.022 to 0.038
    * - memory_pct (%)
-     - 0.036
-     - 0.023 to 0.058
+     - 0.0093
+     - 0.0038 to 0.040
 
-Every sample stays within 0.1% against the 0.5% limit. Under mismatch the twelve pairs
-no longer agree, because the coupling through the shared tail no longer cancels. These
-figures are from `signoff sim signoff/dipico_tia.toml crosstalk --corner tt --samples 10
--j 5 --out build/mm_crosstalk2`, where every run took 153 to 239 s. The overrange cases
-are now in the linearity bench, which was not run over mismatch. On the previous
-crosstalk bench (victims at 125 pA, six frames an aggressor, overrange on channel 1) the
-other channels moved by 0.06 to 0.31 mV, 22.7 to 32.8 mV and 1.20 to 4.50 mV over the same
-samples for 500 pA, 2.5 nA and -250 pA on channel 1, against 0.05, 26.2 and 0.82 mV
-nominal.
+Every sample stays within 0.09% against the 0.5% limit.
+
+Overrange
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - 10 samples
+   * - one_pct, other channels with one channel at 2.5 nA or -250 pA (%)
+     - 0.075
+     - 0.90 to 2.45
+   * - two_high_pct, the other two channels with two at 2.5 nA (%)
+     - 78.2
+     - 55.4 to 92.4
+   * - recovery_one_pct, the frame after one overranged channel (%)
+     - 0.26
+     - 0.23 to 20.2
+   * - recovery_two_pct, the frame after two overranged channels (%)
+     - 0.30
+     - 0.22 to 101.0
+
+The overrange rows of the project's configuration hold on the nominal circuit at every
+corner, but not over mismatch. With one input cut off, every live input carries a fifth
+more current, and a mismatched folding source or sink then gives each channel a
+slightly different offset in that frame. A change of about 0.09 mV at the summing node
+is already 1% of a 125 pA reading after the factor of about 28 from the summing node to
+int. The best sample reads 0.90% and the worst 2.45%, and the frame after an overranged
+one is off by up to 20% in the worst sample. This stays open in signoff/pending. A per-channel
+overload reset that keeps the overranged loop closed would remove the cause, and was not
+built.
 
 Supply rejection
 ----------------
 
 psr_10k reads every frame against a ripple-free transient of the same parsed circuit,
-which holds the same mismatch sample as the rippled transients. The figures below are
-from `signoff sim signoff/dipico_tia.toml psr_10k --corner tt --samples 10 --at
-ripple_phase=0 -j 2 --out build/psr_mm`.
+which holds the same mismatch sample as the rippled transients.
 
 .. list-table::
    :header-rows: 1
@@ -75,25 +103,19 @@ ripple_phase=0 -j 2 --out build/psr_mm`.
      - Nominal
      - 10 samples
    * - dev_mv, largest shift at any ripple phase (mV)
-     - 0.494
-     - 0.493 to 0.581
+     - 0.117
+     - 0.131 to 0.408
    * - sine_mv, amplitude of the fitted sinusoid (mV)
-     - 0.488
-     - 0.466 to 0.526
+     - 0.114
+     - 0.123 to 0.279
    * - common_mv, phase-independent part (mV)
-     - 0.006
-     - 0.008 to 0.163
+     - 0.0035
+     - 0.0007 to 0.129
    * - residual_mv, part that the fit leaves (mV)
-     - 0.013
-     - 0.003 to 0.125
+     - 0.0001
+     - 0.0008 to 0.037
    * - drift_mv, ripple-free frame 1 to frame 2 (mV)
-     - 0.013
-     - 0.004 to 0.115
+     - 0.0036
+     - 0.0015 to 0.032
 
-Every sample stays below 0.6 mV against the 1 mV limit. Sample 2 gives the largest
-figures in every row. Its channel 3 moves by 0.115 mV from frame 1 to frame 2 without
-ripple and does not follow the fitted sinusoid (its shift at 270 degrees reads
-+0.116 mV where the other channels read -0.36 to -0.38 mV), so that sample's figure is
-uncertain by about 0.1 mV. Without sample 2, dev_mv spans 0.493 to 0.536 mV and
-residual_mv stays below 0.012 mV. The bench of the previous version gave 2.9 to 25.9 mV
-over the same samples, which was the offset between its two copies of the analog top.
+Every sample stays below 0.41 mV against the 1 mV limit.

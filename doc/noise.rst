@@ -21,7 +21,7 @@ of squares.
    * - ``follower_pa``
      - follower and its sink, sampled twice
    * - ``reset_residual_pa``
-     - kT/C of the summing node at the reset release, left after 9 us of settling
+     - kT/C of the summing node at the reset release, left after 13 us of settling
 
 The loop term goes as sqrt(F k T / (beta C_L,eff)) C_int / t_int. The feedback factor
 beta is set by C_int and the electrode, so the design levers are the excess noise
@@ -246,8 +246,22 @@ Extracted core
 The drawn core adds capacitance on the summing node, which lowers beta. Only the loop
 and in-band terms grow with it, roughly as the square root of C_sum. With tia_core
 extracted from its layout (capacitance only) and Cint drawn at 39 fF, the work-tree
-`signoff run signoff/dipico_tia.toml` of this version gives 0.566 pA at tt and
+`signoff run signoff/dipico_tia.toml` of the first drawn core gave 0.566 pA at tt and
 0.552 pA at slow, with C_sum at 1.226 pF and a loop term of 0.494 and 0.466 pA. The
 reset-state margin was the tighter constraint on the drawn core: the folding-node wiring
-first cost it 10 degrees at slow (doc/failures.rst), and the core now gives 66.9
-degrees there (`signoff run signoff/tia_core.toml`).
+first cost it 10 degrees at slow (doc/failures.rst), and that core gave 66.9 degrees
+there (`signoff run signoff/tia_core.toml`).
+
+Repaired core
+-------------
+
+The overrange and settling repairs (doc/design_review.rst, R20 and R21) traded noise
+for robustness. The input devices went from 10 um by 4 um to 4 um by 1.5 um at the same
+W/L, which leaves their thermal noise as it was but raises their 1/f noise, and C_L went
+from 1.26 pF to 1.0 pF. The smaller gates also took C_sum from 1.226 pF to 1.069 pF,
+which raises beta. The clean-clone `signoff run signoff/dipico_tia.toml` of commit
+9654812 gives 0.829 pA at tt and 0.825 pA at slow, with a loop term of 0.729 and
+0.710 pA and an in-band term of 0.363 and 0.376 pA. The 150 fF plate capacitor took the
+sample switch's kT/C term from 0.136 to 0.080 pA at tt. The estimate is above the
+plan's 0.8 pA for the extracted core and below the specification's 1 pA, and the
+stretch row of 0.5 pA stays missed.
