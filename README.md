@@ -132,7 +132,8 @@ The window runs from the fall of cds to the fall of smp and is exactly 80 clock 
 The fall of phi_smp is not used. int settles for 14 us after the reset opens before the
 clamp releases, and each output holds its sample from 2 us after the fall of smp until
 the next rise of smp. The next frame's reset moves the outputs by up to 0.9 mV, and
-they are back within 0.2 mV of their final level by +105 us at every corner, so a
+they are back within 0.2 mV of their final level by +105 us at every corner (extracted
+core, zero current, a scratch waveform copy of the gain bench; doc/datasheet.md), so a
 converter samples from +105 us.
 
 A clock that stops inside the window leaves smp high and rst low, every int then runs
