@@ -691,3 +691,34 @@ explain the difference, and it was not traced.
 The gain, psr_1k, psr_10k, leakage and overrange benches showed no fallback at tt, and
 gain, psr_1k, psr_10k and leakage none at slow, so they keep their start. The overrange
 bench already starts with uic.
+
+Held outputs moved by the next reset
+------------------------------------
+
+Each output must hold from 2 us after the fall of smp to the next rise of smp
+(+102.5 to +108.5 us), but the next frame's reset, which closes at +102.5 us, moved
+every held output by up to 1.05 mV at tt. The outputs came back within 0.2 mV only
+from +103.7 us (waveform copies of the gain bench at 250 pA, extracted core). The
+follower gate moved by only 0.18 mV, and only through the follower's own gate to source
+capacitance. The sink gate vbsf rose by 1.23 mV.
+
+The reset edge swings the OTA's folding nodes, and through the gate to drain capacitance
+of the 40 folding sources it moves vbp by 6.6 mV and vbpc by 46 mV. vbsf was made by a
+pmos on vbp, cascoded from vbpc, so it followed. Four attempts were run at tt, and the
+last two at slow and fast too (largest change of the held output from +102.5 to
++108.3 us):
+
+=========================================================  =======  =======  =======
+Change in tia_bias                                          tt (mV)  slow     fast
+=========================================================  =======  =======  =======
+none                                                        1.05
+1 pF on vbc to vss                                          1.05
+2 pF on vbp to vdd                                          0.69
+2 pF on vbp to vdd and 4 pF on vbsf to vss                  0.195    0.057    0.29
+vbsf fed from a pmos diode of its own on iref, no caps      0.031    0.034    0.019
+=========================================================  =======  =======  =======
+
+The last is kept. It costs one more 100 nA branch (0.18 uW) and no capacitor. At tt
+the gain (1.9475 mV/pA), zero-current level (3.48 mV), droop, psr_1k (0.113 mV) and
+psr_10k (0.129 mV) did not move, start-up was 21.9 us and the noise estimate rose from
+0.829 to 0.832 pA.
