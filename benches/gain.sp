@@ -30,7 +30,7 @@ Cl4 out4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4
-tran 0.1u 326u
+tran 0.1u 329u
 foreach ch 1 2 3 4
   meas tran clamp2_$ch find v(out$ch) at=140u
   meas tran held2_$ch find v(out$ch) at=225u
@@ -57,5 +57,17 @@ foreach ch 1 2 3 4
   let zero_max_mv = max(zero_max_mv, abs(zero))
 end
 echo "zero_max_mv = $&zero_max_mv"
+
+* held outputs through the next reset, up to the next rise of smp
+let hold_max_mv = 0
+foreach ch 1 2 3 4
+  meas tran start4_$ch find v(out$ch) at=322.5u
+  meas tran low4_$ch min v(out$ch) from=322.5u to=328.4u
+  meas tran high4_$ch max v(out$ch) from=322.5u to=328.4u
+  let moved = 1e3*max(high4_$ch - start4_$ch, start4_$ch - low4_$ch)
+  echo "hold_mv_ch$ch = $&moved"
+  let hold_max_mv = max(hold_max_mv, moved)
+end
+echo "hold_max_mv = $&hold_max_mv"
 .endc
 .end
