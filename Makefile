@@ -3,7 +3,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dipico_tia.toml
 FRAME_RUN := build/signoff/dipico_tia.sim.frame/spec/frame/tt
 
-.PHONY: all logic layout layout-png frame test check crossings mismatch clean
+.PHONY: all logic layout layout-png frame frame-png transfer-png plots power area test check \
+	crossings mismatch clean
 
 all: logic layout
 
@@ -34,6 +35,25 @@ build/tia_core.gds: layout/tia_core.tcl
 # doc/tia_core_layout.png is generated from build/tia_core.gds
 layout-png: build/tia_core.gds
 	klayout -zz -r tools/layout_png.py -rd gds=build/tia_core.gds -rd png=doc/tia_core_layout.png
+
+# doc/frame.png and doc/transfer.png are generated here, each from its own run at typical
+plots: frame-png transfer-png layout-png
+
+frame-png: logic layout
+	$(SIGNOFF) sim $(CONFIG) frame --corner tt --out build/sim_frame_tt
+	$(PYTHON) tools/plot_frame.py build/sim_frame_tt/spec/frame/tt/frame_outputs.txt doc/frame.png
+
+transfer-png: layout
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt --out build/sim_linearity_tt
+	$(PYTHON) tools/plot_transfer.py build/sim_linearity_tt/spec/linearity/tt/linearity_levels.txt doc/transfer.png
+
+# supply power of each block over a frame at typical, recorded in the datasheet
+power: logic layout
+	$(SIGNOFF) sim benches/power.toml power --corner tt --out build/sim_power_tt
+
+# area of the blocks that are not drawn, estimated from their devices
+area:
+	$(PYTHON) tools/block_area.py ip/*.spice
 
 test: logic
 	$(PYTHON) -m pytest -q tests

@@ -79,5 +79,13 @@ let inl_pct_fs = 100*vecmax(abs(deviation))/(slope*250e-12)
 let slope_mv_pa = slope*1e-9
 echo "slope_mv_pa = $&slope_mv_pa"
 echo "inl_pct_fs = $&inl_pct_fs"
+
+* levels of channel 1 for the transfer plot
+set run_plot = $curplot
+setplot new
+let current = {$run_plot}.current
+let sampled = {$run_plot}.sampled
+setscale current
+wrdata linearity_levels.txt sampled
 .endc
 .end

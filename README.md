@@ -25,15 +25,16 @@ four integrators (tia_core, 30330 um2) are drawn in Magic by layout/tia_core.tcl
 
 ## Results
 
-Every figure below comes from the runs of `signoff run signoff/tia_core.toml` and
-`signoff run signoff/dipico_tia.toml` that the clean-clone .ci/run makes on this
-version, from the bench named in the last column. Rows whose netlist is the extracted core simulate
-tia_core from its drawn layout (capacitance only) with the other blocks as schematics,
-which carry junction areas and estimated wire loads. The limits of the first table are
-the specification's. tia_core.toml ends in SIGNOFF PASS, and dipico_tia.toml in SIGNOFF
-OPEN with only the model's and the flow's rows open.
+The figures come from the runs of `signoff run signoff/tia_core.toml` and `signoff run
+signoff/dipico_tia.toml` that the clean-clone .ci/run made on commit 9654812, except the
+model's and the flow's rows, which come from the runs that doc/model.rst and
+doc/flow.rst name. Rows on the extracted core simulate tia_core from its drawn layout
+(capacitance only) with the other blocks as schematics, which carry junction areas and
+estimated wire loads. In that run tia_core.toml ended in SIGNOFF PASS, and
+dipico_tia.toml in SIGNOFF OPEN with only the model's and the flow's rows open. The
+limits of the first table are the specification's.
 
-| Row | Limit | Result | Where | Netlist | Bench |
+| Row | Limit | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
 | function_typical | at most 5% | 3.35% | tt | extracted core | frame |
 | function | at most 20% | 16.2% | worst of three, slow (fast 13.6%) | extracted core | frame |
@@ -52,13 +53,15 @@ OPEN with only the model's and the flow's rows open.
 | startup | at most 100 us | 28.5 us | slow | schematic | startup |
 | linearity (stretch) | at most 0.5% FS | 0.011% FS | tt | extracted core | linearity |
 | noise_stretch (stretch) | at most 0.5 pA rms | 0.829 pA rms, missed | tt | extracted core | noise |
-| model_gain | at most 3% | not built | | | |
-| logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | Icarus | RTL and gate netlist | logic |
-| flow_violations, flow_slack_slow, flow_slack_fast, flow_derate | | not built | | | |
+| model_gain | at most 3% | @@model_gain_error_max@@% | @@model_gain_error_corner@@ (tt @@model_gain_error_tt@@%) | model against extracted core | model |
+| logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | RTL and gate netlist | Icarus | logic |
+| flow_violations | 0 | @@flow_violations@@ | sky130hd | flow | flow |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | @@flow_slack_slow_ns@@ ns, @@flow_slack_fast_ns@@ ns | slow, fast, 5% derate | flow | flow |
+| flow_derate | at least 5% | @@flow_derate_pct@@% | | flow | flow |
 
-The project's own configuration adds these rows, with its own limits:
+The project's configuration adds the rows below, whose limits are the project's.
 
-| Row | Limit | Result | Where | Netlist | Bench |
+| Row | Limit | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
 | zero_level_typical | at most 4 mV | 3.48 mV | tt | extracted core | gain |
 | zero_level | at most 6 mV | 4.25 mV | slow (fast 3.91 mV) | extracted core | gain |
@@ -68,81 +71,57 @@ The project's own configuration adds these rows, with its own limits:
 | hold_droop | at most 0.1 mV | 0.0088 mV | fast | schematic | sh |
 | hold_droop_low_supply | at most 0.1 mV | 0.0020 mV | fast at 1.62 V | schematic | sh |
 
-The overrange and zero-level rows hold on the nominal circuit. Over 10 mismatch samples
-at tt one overranged channel moves the others by 0.90 to 2.45% and the zero-current level
-reaches 5.45 mV (doc/mismatch.rst), which stay open in signoff/pending.
+Of the 17.1 uW at tt, tia_core draws 11.6 uW, the four sample-and-holds 3.6 uW, tia_bias
+1.1 uW, tia_seq 0.43 uW and tia_ref 0.40 uW (`make power`, extracted core and
+schematics). The blocks that are not drawn are estimated at 18900 um2 from their devices
+(`make area`). doc/datasheet.md gives these and the other figures, with the run behind
+each.
 
-Rows that are not met, parts that are not built yet and figures of the plan that are
-still short are listed with their reasons in [signoff/pending](signoff/pending).
-doc/datasheet.md gives the other figures, doc/crossings.rst the crossings that the
-ranges allow, and doc/mismatch.rst the mismatch sweeps.
+## Open items
+
+Rows that are not met, parts that are not built and figures of the plan that are still
+short stand in [signoff/pending](signoff/pending) with their reasons. These items of
+the design stay open.
+
+| Item | State |
+|---|---|
+| overrange_mismatch | over 10 mismatch samples at tt one overranged channel moves the others by 0.90 to 2.45%, against the project's 1% (doc/mismatch.rst) |
+| zero_level_mismatch | the zero-current level reaches 5.45 mV over 10 mismatch samples at tt, against the project's 4 mV (doc/mismatch.rst) |
+| noise_plan | the noise estimate on the extracted core is 0.829 pA at tt, under the specification's 1 pA but over the plan's 0.8 pA (doc/noise.rst) |
+| output_settling | the held outputs are settled within 0.2 mV for about 3.5 us of the plan's 6 us of hold (doc/datasheet.md) |
+| noise_stretch | the stretch row of 0.5 pA is missed, and it gates nothing |
 
 ## Use
 
 The project needs the tools of this machine's kind (ngspice, Yosys, Icarus Verilog, Magic,
 KLayout and the SKY130 PDK under `PDK_ROOT`) and `signoff`, the sign-off command. The last
-line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off.
+line that `signoff` prints is its verdict, and only a last line of SIGNOFF PASS is
+signed off.
 
-Set-up:
+Set-up, which synthesises the sequencer and draws tia_core into `build/tia_core.gds`:
 
     python3 -m pip install pytest matplotlib
     make
-
-`make` synthesises the sequencer and draws tia_core into `build/tia_core.gds`.
 
 Run the whole macro at typical and plot its outputs to `build/frame.png`:
 
     make frame
 
-Run what CI runs (the tests and `signoff run` on both configurations):
+Pass the tests:
 
-    make check
+    make test
 
-`make test` runs the tests alone. `.ci/run` does all of the above on a clean clone.
-`make crossings` and `make mismatch` run the sweeps that stay outside CI (see
-doc/crossings.rst and doc/mismatch.rst), and `make layout-png` redraws
-doc/tia_core_layout.png from the layout.
+`make check` runs the tests and `signoff run` on both configurations, as CI does, and
+`.ci/run` does all of the above on a clean clone. The targets below stay outside CI and
+record their results in the documents.
 
-## Ports
-
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V, shared with the chip's logic |
-| vcm | input | electrode potential, 0.8 V |
-| el1 to el4 | input | electrodes (summing nodes); oxidation current leaves the node |
-| out1 to out4 | output | sampled outputs, held from +102.5 us to +108.5 us of each frame and settled from +105 us |
-| clk | input | 1 MHz, edges of 0.2 ns (1 ns edges dropped a cds pulse at tt and fast, doc/failures.rst) |
-| rst_n | input | asynchronous reset, active low; the integrators stay in reset while it is low, and it must be asserted before clk stops or the requests pause |
-| phi_rst | input | reset request, high in cycles 0 to 3 of each frame |
-| phi_smp | input | sample request, its rise in cycle 6 starts the window |
-
-## Frame timing
-
-The sequencer synchronises both requests with two flops and one output register, so its
-outputs follow each request edge by about 2.5 us. Times are from the rise of phi_rst.
-
-| Signal | High | Function |
-|---|---|---|
-| rst | +2.5 to +6.5 us | T-switch closed, Cint shorted, OTA at unity gain |
-| mid | except +1.5 to +7.5 us | T-switch middle node tied to vcm |
-| smp | +8.5 to +100.5 us, 92 cycles | hold capacitor tracks int, after its plate is taken to vcm for about 0.9 us |
-| cds | +8.5 to +20.5 us, 12 cycles | follower side of the hold capacitor clamped to vcm |
-
-The window runs from the fall of cds to the fall of smp and is exactly 80 clock cycles.
-The fall of phi_smp is not used. int settles for 14 us after the reset opens before the
-clamp releases, and each output holds its sample from 2 us after the fall of smp until
-the next rise of smp. The next frame's reset moves the outputs by up to 0.9 mV, and
-they are back within 0.2 mV of their final level by +105 us at every corner (extracted
-core, zero current, a scratch waveform copy of the gain bench; doc/datasheet.md), so a
-converter samples from +105 us.
-
-A clock that stops inside the window leaves smp high and rst low, every int then runs
-into its rail and every electrode drifts at I / 1.2 pF. rst_n must therefore be asserted
-before clk stops or the requests pause. While it is low the integrators stay in reset
-with their electrodes at vcm, smp and cds stay low, and each hold keeps its last sample.
-The frame bench releases rst_n 12 us after power-up and reads the second and third
-frames after it, which convert within function_typical. A restart with the supply kept up
-was not simulated.
+| Target | Runs |
+|---|---|
+| `make plots` | `make frame-png`, `make transfer-png` and `make layout-png`, which redraw doc/frame.png, doc/transfer.png and doc/tia_core_layout.png from their runs |
+| `make power` | supply power of each block over a frame at tt (benches/power.sp) |
+| `make area` | area estimate of the blocks that are not drawn (tools/block_area.py) |
+| `make crossings` | each block's shortest bench at the crossings that the ranges allow (doc/crossings.rst) |
+| `make mismatch` | crosstalk, gain, overrange and 10 kHz supply rejection over 10 mismatch samples (doc/mismatch.rst) |
 
 ## Files
 
@@ -151,8 +130,8 @@ was not simulated.
 | ip/ | one SPICE subcircuit a block |
 | rtl/ | tia_seq.sv |
 | layout/ | tia_core.tcl, the Magic script that draws the core |
-| benches/ | ngspice testbenches, one for each group of rows, and the crossing corners |
-| tools/ | synthesis script, gate-netlist converter, core loop bench, frame plot, layout plot, CI timing report |
+| benches/ | ngspice testbenches, one for each group of rows, the crossing corners and the power sweep |
+| tools/ | synthesis script, gate-netlist converter, core loop bench, frame, transfer and layout plots, block area estimate, CI timing report |
 | signoff/ | configurations, the copied limits, the pending list |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design failures, noise, crossings, mismatch, plots |
