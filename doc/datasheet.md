@@ -178,7 +178,6 @@ Other figures of the CI run are listed below.
 | Supply power, whole macro (uW) | 17.1 | 11.5 | 25.0 | extracted core | frame |
 | Open-loop gain over the swing, least (dB) | 83.6 | 79.8 | 85.0 | schematic | stability |
 | Reference current (nA) | 99 | 78 | 126 | schematic | startup |
-| Follower and hold gain | 0.974 | | | schematic | noise |
 | Summing-node capacitance (pF) | 1.069 | | | extracted core | noise |
 | Integrating loop time constant (us) | 2.2 | 2.8 | | extracted core | noise |
 
@@ -211,7 +210,8 @@ Once smp falls the hold plate and the follower gate float as one island. Over th
 output's hold time (+102.5 to +108.5 us) the output droops by at most 0.0015 mV at tt,
 0.0001 mV at slow, 0.0088 mV at fast and 0.0020 mV at fast with a 1.62 V supply. The
 sh bench ramps int from the start level to 0.70, 0.93 and 1.16 V for these figures
-(schematic, CI). The follower and hold together have a gain of 0.974 at tt.
+(schematic, CI). The follower and hold together have a gain of 0.974 at tt (schematic,
+CI, noise bench).
 
 ## Overrange and memory
 
@@ -281,8 +281,8 @@ current). The blocks' sum agrees with the frame bench's 17.1 uW within 0.2%.
 | Total | 9.516 | 17.129 | |
 
 tia_core draws most of the power, because its input devices run at 0.9 uA and its shared
-half is doubled for noise (doc/noise.rst). The line drivers only charge the switch gates
-and wires four times a frame. The current of the clock and request inputs comes from
+half is doubled for noise (doc/noise.rst). The line drivers draw little, because each
+of their four lines switches twice a frame. The current of the clock and request inputs comes from
 the bench's sources and is not included.
 
 ## Area
@@ -322,6 +322,6 @@ third frames.
 
 The real-number model's replay of a one-second train of @@replay_spikes@@ amperometric
 spikes, each with a foot and an exponential decay (model, parameters from the block
-simulations at @@replay_corner@@, `make replay`). The recovered charge per spike is
-within @@replay_charge_error_max_pct@@% of the injected charge, and @@replay_charge_error_mean_pct@@%
-on average (doc/model.rst).
+simulations at @@replay_corner@@, `make replay`). The recovered charge of a spike differs
+from its injected charge by at most @@replay_charge_error_max_pct@@%, and by
+@@replay_charge_error_mean_pct@@% on average (doc/model.rst).
