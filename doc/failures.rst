@@ -691,3 +691,36 @@ explain the difference, and it was not traced.
 The gain, psr_1k, psr_10k, leakage and overrange benches showed no fallback at tt, and
 gain, psr_1k, psr_10k and leakage none at slow, so they keep their start. The overrange
 bench already starts with uic.
+
+Model bench readings of int jittered at the switching edges
+-----------------------------------------------------------
+
+The first model bench read int exactly at the fall of cds (+20.5 us) and of smp
+(+100.5 us), with ngspice's default reltol. The zero-current swing of every channel
+then moved by 0.3 to 1 mV from frame to frame, the same on all four channels, and one
+frame read 0.8 mV lower on every channel, in the macro as well. The crosstalk
+coefficients came out between -0.21 and +0.016% and depended on the frame. The clamp
+and sample edges put charge steps on int, and a reading at the edge depends on where
+the time steps fall. int is now read 0.1 us ahead of each edge and the three decks run
+with reltol=1e-4, after which every pair reads -0.060 to -0.063% at tt.
+
+Bench currents stepping inside the previous window
+---------------------------------------------------
+
+The model bench first stepped each current from the frame start over 1 us, as
+benches/gain.sp does. The window of the previous frame ends at +0.5 us, so it caught
+the first half of the edge. Channel 1, whose zero-current frame comes right before its
+driven frame, then read leak_pa_ch1 = -0.026 pA at tt against -0.0003 to -0.0008 pA on
+the other channels. The model bench now steps its currents from +1 to +2 us, clear of
+both window edges, and all four channels read -0.0030 pA. The gain bench still steps
+at the frame start (1.9478 mV/pA at tt, against 1.9492 mV/pA from the model bench's
+macro run).
+
+Model lost the electrode currents set at time zero
+---------------------------------------------------
+
+The sequencer testbench sets its electrode currents in their declarations, and the
+model first read its ports only in a block that waits for them to change. That block
+had not started waiting when the values arrived, so the model integrated zero and
+every held output read the clamp level (64 errors). The model now reads its ports
+each time it books charge, at every current event and at both window edges.

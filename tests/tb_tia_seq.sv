@@ -6,14 +6,33 @@ module tb_tia_seq;
     localparam real FRAME = 100 * PERIOD;
     localparam real SLACK = 5.0;
 
+    // nominal model: 40 fF, hold gain 0.975 and level 0.3 V give 1.95 mV/pA
+    localparam real CINT_FF = 40.0;
+    localparam real HOLD_GAIN = 0.975;
+    localparam real LEVEL_V = 0.3;
+    localparam real MV_PER_PA = HOLD_GAIN * 80e-6 / (CINT_FF * 1e-15) * 1e-9;
+    localparam real TOLERANCE_V = 1e-6;
+
     logic clk = 1'b0;
     logic rst_n, phi_rst, phi_smp;
     wire rst, mid, smp, cds;
+    real current [1:4] = '{40.0, 100.0, 170.0, 240.0};
+    real out [1:4];
+    real out1, out2, out3, out4;
 
-    tia_seq dut (
-        .clk(clk), .rst_n(rst_n), .phi_rst(phi_rst), .phi_smp(phi_smp),
-        .rst(rst), .mid(mid), .smp(smp), .cds(cds)
+    dipico_tia_model #(.CINT_FF(CINT_FF), .HOLD_GAIN(HOLD_GAIN), .LEVEL_V(LEVEL_V)) dut (
+        .vdd(1.8), .vss(0.0), .vcm(0.8),
+        .el1(current[1]), .el2(current[2]), .el3(current[3]), .el4(current[4]),
+        .out1(out1), .out2(out2), .out3(out3), .out4(out4),
+        .clk(clk), .rst_n(rst_n), .phi_rst(phi_rst), .phi_smp(phi_smp)
     );
+
+    // the sequencer inside the model drives the switches
+    assign rst = dut.rst;
+    assign mid = dut.mid;
+    assign smp = dut.smp;
+    assign cds = dut.cds;
+    always @* out = '{out1, out2, out3, out4};
 
     int errors = 0;
     int full_seen = 0, cut_seen = 0, full_expected = 0, cut_expected = 0;
@@ -34,6 +53,15 @@ module tb_tia_seq;
     function automatic bit unknown(input logic [3:0] value);
         return ^value === 1'bx;
     endfunction
+
+    task automatic check_outputs(input string when, input bit sampled);
+        real expected;
+        for (int k = 1; k <= 4; k++) begin
+            expected = LEVEL_V + (sampled ? MV_PER_PA * 1e-3 * current[k] : 0.0);
+            if (out[k] != out[k] || out[k] - expected > TOLERANCE_V || expected - out[k] > TOLERANCE_V)
+                fail($sformatf("%s: out%0d = %0.6f V, expected %0.6f V", when, k, out[k], expected));
+        end
+    endtask
 
     // clock
     initial begin
@@ -101,7 +129,10 @@ module tb_tia_seq;
             fail($sformatf("smp rose %0.3f ns after phi_smp", smp_latency));
     end
 
-    always @(posedge cds) t_cds_rise = $realtime;
+    always @(posedge cds) begin
+        t_cds_rise = $realtime;
+        #0.01 check_outputs("clamp", 1'b0);
+    end
     always @(negedge cds) t_cds_fall = $realtime;
 
     always @(negedge smp) begin
@@ -116,6 +147,7 @@ module tb_tia_seq;
                 fail($sformatf("cds high for %0.3f ns", t_cds_fall - t_cds_rise));
             if (t_smp_fall - t_cds_fall != 80 * PERIOD)
                 fail($sformatf("window of %0.3f ns", t_smp_fall - t_cds_fall));
+            check_outputs("held", 1'b1);
             $display("window %0.3f ns, smp rose %0.3f ns after phi_smp",
                      t_smp_fall - t_cds_fall, smp_latency);
         end else begin

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "tia_seq.sv"
 BENCH = ROOT / "tests" / "tb_tia_seq.sv"
+MODEL = ROOT / "model" / "dipico_tia_model.sv"
 FULL_WINDOWS = 16
 
 
@@ -53,7 +54,7 @@ def gates(tmp_path_factory):
 def run_bench(work, sources, defines=()):
     image = work / "bench.vvp"
     compiled = subprocess.run(
-        [tool("iverilog"), "-g2012", *defines, "-o", str(image), str(BENCH), *map(str, sources)],
+        [tool("iverilog"), "-g2012", *defines, "-o", str(image), str(BENCH), str(MODEL), *map(str, sources)],
         capture_output=True, text=True, timeout=300)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     result = subprocess.run([tool("vvp"), "-n", str(image)],

@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "tb_tia_seq.sv"
+MODEL = ROOT / "model" / "dipico_tia_model.sv"
 RTL = ROOT / "rtl" / "tia_seq.sv"
 GATES = ROOT / "build" / "tia_seq.v"
 VERDICT = re.compile(r"^TB (PASS|FAIL)\b", re.M)
@@ -33,7 +34,7 @@ def count(output):
 def simulate(sources, defines=()):
     with tempfile.TemporaryDirectory() as work:
         image = Path(work) / "bench.vvp"
-        subprocess.run(["iverilog", "-g2012", *defines, "-o", str(image), str(BENCH), *map(str, sources)],
+        subprocess.run(["iverilog", "-g2012", *defines, "-o", str(image), str(BENCH), str(MODEL), *map(str, sources)],
                        check=True, capture_output=True, text=True, timeout=300)
         done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
     return done.stdout + done.stderr
@@ -57,7 +58,7 @@ def main():
 
 
 if __name__ == "__main__":
-    for needed in (BENCH, RTL, GATES):
+    for needed in (BENCH, MODEL, RTL, GATES):
         if not needed.is_file():
             sys.exit(f"logic_bench: {needed} is missing; run make first")
     try:
