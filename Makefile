@@ -28,7 +28,7 @@ MODEL_RUN := build/sim_model_tt/spec/model/tt
 replay: logic layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/sim_model_tt
 	$(PYTHON) model/replay.py $(MODEL_RUN) --png doc/replay.png \
-	  --name "the model bench at tt on the extracted core ($(MODEL_RUN), $$(git describe --always --dirty))"
+	  --name "the model bench at tt on the extracted core, $(MODEL_RUN) at $$(git describe --always --dirty)"
 
 layout: build/tia_core.gds
 

@@ -174,24 +174,30 @@ def spike_frames(spike, frames):
             if window(frame)[1] > onset and window(frame)[0] < onset + extent]
 
 
-def recover(held, spikes, gains):
-    """(spike, injected fC, recovered fC) for every spike; each channel's baseline is the
-    mean of its frames that no spike of its own touches, nor the frame after."""
+def baselines(held, spikes):
+    """Each channel's mean output over its frames that no spike of its own touches, nor the frame after."""
     frames = len(held)
     busy = {channel: set() for channel in CHANNELS}
     for spike in spikes:
         for frame in spike_frames(spike, frames):
             busy[spike[0]].update((frame, frame + 1))
-    baselines = {}
+    found = {}
     for channel in CHANNELS:
         quiet = [held[frame][channel - 1] for frame in range(frames) if frame not in busy[channel]]
         if len(quiet) < 100:
             raise ReplayError(f"channel {channel} has only {len(quiet)} quiet frames")
-        baselines[channel] = sum(quiet) / len(quiet)
+        found[channel] = sum(quiet) / len(quiet)
+    return found
+
+
+def recover(held, spikes, gains):
+    """(spike, injected fC, recovered fC) for every spike."""
+    frames = len(held)
+    levels = baselines(held, spikes)
     results = []
     for spike in spikes:
         channel = spike[0]
-        volts = sum(held[frame][channel - 1] - baselines[channel] for frame in spike_frames(spike, frames))
+        volts = sum(held[frame][channel - 1] - levels[channel] for frame in spike_frames(spike, frames))
         recovered = volts / gains[channel] * FRAME_US * 1e-6 * 1e15
         results.append((spike, injected_fc(spike), recovered))
     return results
@@ -237,27 +243,20 @@ def run(parameters_path, folder, noise_pa=NOISE_PA, seed=SEED, frames=FRAMES):
     return held, spikes, gains, recover(held, spikes, gains)
 
 
-def plot(png, held, spikes, gains, results, title):
+def plot(png, held, spikes, gains, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    levels = baselines(held, spikes)
+    times = [(FIRST_US + frame * FRAME_US + WINDOW_START_US + WINDOW_US / 2) * 1e-3 for frame in range(len(held))]
     figure, axes = plt.subplots(4, 1, figsize=(8, 6.4), sharex=True)
-    baselines = {}
-    for channel in CHANNELS:
-        own = [result for result in results if result[0][0] == channel]
-        busy = {frame for spike, _, _ in own for frame in spike_frames(spike, len(held))}
-        quiet = [held[frame][channel - 1] for frame in range(len(held)) if frame not in busy]
-        baselines[channel] = sum(quiet) / len(quiet)
     for channel, axis in zip(CHANNELS, axes):
-        times = [FIRST_US * 1e-3 + (frame * FRAME_US + WINDOW_START_US + WINDOW_US / 2) * 1e-3
-                 for frame in range(len(held))]
-        read = [(held[frame][channel - 1] - baselines[channel]) / gains[channel] * 1e12
-                for frame in range(len(held))]
+        read = [(held[frame][channel - 1] - levels[channel]) / gains[channel] * 1e12 for frame in range(len(held))]
         own = [spike for spike in spikes if spike[0] == channel]
         injected = [sum(current_pa(spike, time * 1e3) for spike in own) for time in times]
         axis.plot(times, read, lw=0.5, color="tab:blue", label="model reading")
-        axis.plot(times, injected, lw=0.8, color="tab:red", label="injected")
+        axis.plot(times, injected, lw=0.7, color="tab:red", alpha=0.8, label="injected")
         axis.set_ylabel(f"ch{channel} (pA)")
         axis.grid(alpha=0.3)
     axes[0].legend(loc="upper right", fontsize=7)
@@ -301,8 +300,8 @@ def main():
         print(line)
     if arguments.png:
         name = arguments.name or str(arguments.run)
-        plot(arguments.png, held, spikes, gains, results,
-             f"Spike replay on the model, {NOISE_PA} pA rms seeded noise (seed {SEED}), "
+        plot(arguments.png, held, spikes, gains,
+             f"Spike replay on the real-number model, {NOISE_PA} pA rms seeded noise (seed {SEED})\n"
              f"parameters from {name}")
 
 
