@@ -181,7 +181,8 @@ frame over that span is about 2.1 fC rms against its 13.7 fC. The worst SH-SY5Y 
 belongs to the smallest spike (10.7 fC). The slow and fast runs give the same figures
 within 0.03 percentage points, because the noise is input-referred and each corner's
 readings are converted with its own gain. ``make replay`` runs the model bench at tt
-and then the replay, which prints every spike and plots the second to doc/replay.png.
+and then the replay, which prints every spike and plots the second. doc/replay.png is
+generated that way, and its title names the run and the version that made it.
 
 Planted fault
 -------------
