@@ -32,7 +32,6 @@ SLOPE_FROM = 60.4e-6
 WINDOW_START = 20.4e-6
 WINDOW_END = WINDOW_START + WINDOW
 HELD_AT = 105e-6
-CLAMP_AT = 20e-6
 DRIVE_PA = 250.0
 
 # Each current steps over +1 to +2 us, clear of both window edges (+0.5 us is the
@@ -51,7 +50,6 @@ ZERO_FRAME = 1
 HOLD_FRAMES = 5
 HOLD_FLAT = 1
 
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 HELD = re.compile(r"^held_f(\d+) = (\S+) (\S+) (\S+) (\S+)\s*$")
 PARAM = re.compile(r"^param (\w+) = (\S+)\s*$")
 SPICE_ERROR = re.compile(r"^(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted)", re.I | re.M)
