@@ -1,6 +1,6 @@
 crosstalk between channels and frame memory
 * Frame n starts at 20 us + n x 100 us, phases from the bench, and every current change
-* falls 1 us into a frame. Every channel converts 25 pA from frame 0. Channel a steps to
+* ends 3.5 us into a frame, inside its reset. Every channel converts 25 pA from frame 0. Channel a steps to
 * 225 pA in frame 4a - 1 and stays there: frame 4a - 2 is its low frame, 4a - 1 its high
 * frame and 4a its second high frame. The next aggressor's low frame comes three frames
 * after the step, so a victim read has been constant for three frames, or since frame 0.
@@ -17,10 +17,10 @@ Rcm vcm_src vcm 10k
 XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
 
 * electrodes
-Iel1 el1 0 pwl(0 0 20u 0 21u 25p 320u 25p 321u 225p)
-Iel2 el2 0 pwl(0 0 20u 0 21u 25p 720u 25p 721u 225p)
-Iel3 el3 0 pwl(0 0 20u 0 21u 25p 1120u 25p 1121u 225p)
-Iel4 el4 0 pwl(0 0 20u 0 21u 25p 1520u 25p 1521u 225p)
+Iel1 el1 0 pwl(0 0 20u 0 21u 25p 322.5u 25p 323.5u 225p)
+Iel2 el2 0 pwl(0 0 20u 0 21u 25p 722.5u 25p 723.5u 225p)
+Iel3 el3 0 pwl(0 0 20u 0 21u 25p 1122.5u 25p 1123.5u 225p)
+Iel4 el4 0 pwl(0 0 20u 0 21u 25p 1522.5u 25p 1523.5u 225p)
 Ce1 el1 0 1p
 Ce2 el2 0 1p
 Ce3 el3 0 1p

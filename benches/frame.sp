@@ -24,10 +24,10 @@ Rphs phs_src phi_smp 1k
 XDUT vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 clk rst_n phi_rst phi_smp dipico_tia
 
 * electrodes, stepped during the reset of the third frame
-Iel1 el1 0 pwl(0 0 220u 0 221u 40p)
-Iel2 el2 0 pwl(0 0 220u 0 221u 100p)
-Iel3 el3 0 pwl(0 0 220u 0 221u 170p)
-Iel4 el4 0 pwl(0 0 220u 0 221u 240p)
+Iel1 el1 0 pwl(0 0 222.5u 0 223.5u 40p)
+Iel2 el2 0 pwl(0 0 222.5u 0 223.5u 100p)
+Iel3 el3 0 pwl(0 0 222.5u 0 223.5u 170p)
+Iel4 el4 0 pwl(0 0 222.5u 0 223.5u 240p)
 Ce1 el1 0 1p
 Ce2 el2 0 1p
 Ce3 el3 0 1p

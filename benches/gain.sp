@@ -12,10 +12,10 @@ Rcm vcm_src vcm 10k
 XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
 
 * electrodes, full scale from the third frame
-Iel1 el1 0 pwl(0 0 220u 0 221u 250p)
-Iel2 el2 0 pwl(0 0 220u 0 221u 250p)
-Iel3 el3 0 pwl(0 0 220u 0 221u 250p)
-Iel4 el4 0 pwl(0 0 220u 0 221u 250p)
+Iel1 el1 0 pwl(0 0 222.5u 0 223.5u 250p)
+Iel2 el2 0 pwl(0 0 222.5u 0 223.5u 250p)
+Iel3 el3 0 pwl(0 0 222.5u 0 223.5u 250p)
+Iel4 el4 0 pwl(0 0 222.5u 0 223.5u 250p)
 Ce1 el1 0 1p
 Ce2 el2 0 1p
 Ce3 el3 0 1p

@@ -14,7 +14,7 @@ Rcm vcm_src vcm 10k
 XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
 
 * electrodes
-Iel1 el1 0 pwl(0 0 220u 0 221u 50p 320u 50p 321u 100p 420u 100p 421u 150p 520u 150p 521u 200p 620u 200p 621u 250p)
+Iel1 el1 0 pwl(0 0 222.5u 0 223.5u 50p 322.5u 50p 323.5u 100p 422.5u 100p 423.5u 150p 522.5u 150p 523.5u 200p 622.5u 200p 623.5u 250p)
 Iel2 el2 0 pwl(0 0 20u 0 21u 125p)
 Iel3 el3 0 pwl(0 0 20u 0 21u 125p)
 Iel4 el4 0 pwl(0 0 20u 0 21u 125p)

@@ -1,6 +1,7 @@
 overrange on one and on two channels, and the frame after each
 * Frame n starts at 20 us + n x 100 us, phases from the bench, and every current change
-* falls 1 us into a frame. Every channel converts 125 pA, and frame 2 is the reference.
+* ends 3.5 us into a frame, inside its reset. Every channel converts 125 pA, and frame 2 is
+* the reference.
 * Channel 1 is driven to 2.5 nA in frame 3 and to -250 pA in frame 5, channels 1 and 2
 * to 2.5 nA in frame 7, and each overranged frame is followed by one at 125 pA.
 
@@ -15,9 +16,9 @@ Rcm vcm_src vcm 10k
 XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
 
 * electrodes
-Iel1 el1 0 pwl(0 0 20u 0 21u 125p 320u 125p 321u 2500p 420u 2500p 421u 125p 520u 125p 521u -250p
-+ 620u -250p 621u 125p 720u 125p 721u 2500p 820u 2500p 821u 125p)
-Iel2 el2 0 pwl(0 0 20u 0 21u 125p 720u 125p 721u 2500p 820u 2500p 821u 125p)
+Iel1 el1 0 pwl(0 0 20u 0 21u 125p 322.5u 125p 323.5u 2500p 422.5u 2500p 423.5u 125p 522.5u 125p 523.5u -250p
++ 622.5u -250p 623.5u 125p 722.5u 125p 723.5u 2500p 822.5u 2500p 823.5u 125p)
+Iel2 el2 0 pwl(0 0 20u 0 21u 125p 722.5u 125p 723.5u 2500p 822.5u 2500p 823.5u 125p)
 Iel3 el3 0 pwl(0 0 20u 0 21u 125p)
 Iel4 el4 0 pwl(0 0 20u 0 21u 125p)
 Ce1 el1 0 1p
