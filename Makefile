@@ -3,18 +3,28 @@ SIGNOFF ?= signoff
 CONFIG := signoff/dipico_tia.toml
 FRAME_RUN := build/signoff/dipico_tia.sim.frame/spec/frame/tt
 
-.PHONY: all logic layout layout-png frame test check crossings mismatch clean
+FLOW_NETLIST := build/flow/results/sky130hd/tia_seq/base/6_final.v
+FLOW_SOURCES := rtl/tia_seq.sv flow/config.mk flow/tia_seq.sdc flow/post_cts.tcl flow/run.sh
+SEQ_PORTS := clk rst_n phi_rst phi_smp rst mid smp cds
 
-all: logic layout
+.PHONY: all flow logic layout layout-png frame test check crossings mismatch clean
+
+all: flow logic layout
+
+flow: $(FLOW_NETLIST)
+
+# ORFS tracks none of the project's own settings, so any change reruns the whole flow.
+$(FLOW_NETLIST): $(FLOW_SOURCES)
+	rm -rf build/flow
+	mkdir -p build
+	flow/run.sh > build/flow.log 2>&1 || { tail -n 30 build/flow.log; exit 1; }
+	tail -n 1 build/flow.log
+	test -s $@
 
 logic: build/tia_seq.spice
 
-build/tia_seq.v: rtl/tia_seq.sv tools/synth.tcl
-	mkdir -p build
-	TMPDIR=/tmp OUT_DIR=build yosys -q -l build/synth.log -c tools/synth.tcl
-
-build/tia_seq.spice: build/tia_seq.v tools/gates2spice.py
-	$(PYTHON) tools/gates2spice.py $< -o $@
+build/tia_seq.spice: $(FLOW_NETLIST) tools/gates2spice.py
+	$(PYTHON) tools/gates2spice.py $< -o $@ --ports $(SEQ_PORTS)
 
 # whole macro at typical, outputs plotted to build/frame.png
 frame: logic

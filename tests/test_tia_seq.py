@@ -2,7 +2,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -34,19 +33,12 @@ def cell_models():
 
 
 @pytest.fixture(scope="module")
-def gates(tmp_path_factory):
-    out_dir = tmp_path_factory.mktemp("synth")
-    environment = dict(os.environ, TMPDIR="/tmp", OUT_DIR=str(out_dir))
-    result = subprocess.run(
-        [tool("yosys"), "-q", "-l", str(out_dir / "synth.log"), "-c", "tools/synth.tcl"],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    netlist = out_dir / "tia_seq.v"
-    spice = out_dir / "tia_seq.spice"
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "tools" / "gates2spice.py"), str(netlist), "-o", str(spice)],
-        capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
+def gates():
+    netlist = ROOT / "build/flow/results/sky130hd/tia_seq/base/6_final.v"
+    spice = ROOT / "build" / "tia_seq.spice"
+    for path in (netlist, spice):
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make logic first")
     return netlist, spice
 
 
@@ -82,20 +74,24 @@ def test_gate_level(tmp_path, gates, cell_models):
 
 def test_outputs_come_from_flops(gates):
     _, spice = gates
-    flops = {}
+    drivers = {}
     cells = []
     for line in spice.read_text().splitlines():
         if line.startswith("X"):
             words = line.split()
             cells.append(words[-1])
-            if re.search(r"__df[rs]tp_", words[-1]):
-                flops[words[-2]] = words[-1]
+            drivers[words[-2]] = (words[-1], words[1])
     assert not [line for line in spice.read_text().splitlines() if line.startswith("V")]
+    flop = re.compile(r"__df[rs]tp_")
     for output in ("rst", "mid", "smp", "cds"):
-        assert output in flops, f"{output} is not a flop output"
-    assert not [cell for cell in cells if re.search(r"__(df|dl|sdf|edf)", cell)
-                and not re.search(r"__df[rs]tp_", cell)], "flop without asynchronous reset"
-    assert sum(1 for cell in cells if re.search(r"__df[rs]tp_", cell)) == 16
+        assert output in drivers, f"{output} is not driven"
+        cell, source = drivers[output]
+        if not flop.search(cell):
+            assert re.search(r"__(buf|clkbuf|clkdlybuf4s\d+|dlygate4sd\d)_", cell), f"{output} comes from {cell}"
+            assert flop.search(drivers[source][0]), f"{output} is buffered from {drivers[source][0]}"
+    assert not [cell for cell in cells if re.search(r"__(df|dl(?!y)|sdf|edf)", cell)
+                and not flop.search(cell)], "flop or latch without asynchronous reset"
+    assert sum(1 for cell in cells if flop.search(cell)) == 16
 
 
 MUTANTS = {

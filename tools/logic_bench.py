@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "tb_tia_seq.sv"
 RTL = ROOT / "rtl" / "tia_seq.sv"
-GATES = ROOT / "build" / "tia_seq.v"
+GATES = ROOT / "build/flow/results/sky130hd/tia_seq/base/6_final.v"
 VERDICT = re.compile(r"^TB (PASS|FAIL)\b", re.M)
 ERROR = re.compile(r"^ERROR at .*$", re.M)
 
