@@ -691,3 +691,29 @@ explain the difference, and it was not traced.
 The gain, psr_1k, psr_10k, leakage and overrange benches showed no fallback at tt, and
 gain, psr_1k, psr_10k and leakage none at slow, so they keep their start. The overrange
 bench already starts with uic.
+
+Clock edges of 2 ns on the netlist from the stock flow
+------------------------------------------------------
+
+With the sequencer from the stock flow, whose clock reaches the flops through three
+clkbuf_8, the frame bench was run with 2 ns clock edges at each corner (`signoff sim`,
+extracted core). The windows read 81.999 and 82.001 us at tt and 75 and 82 us at fast,
+and 80.000 us at slow. With 0.2 ns edges the same netlist gave 80.000 us in every window
+at every corner.
+
+A deck with the sequencer alone on the kit's cell SPICE at tt, its line drivers loaded
+with 200 fF, did the same (windows of 82 and 181 us with 2 ns edges, 80.000 us with
+0.2 ns). In the cycle where cds falls, count_0, count_1 and cds left their state at an
+accepted time point 0.42 ns after the one before, while every node of the clock tree
+was still at 0 V, and the count then read 11, 11 and 9. The flops moved before their
+clock did, so the error is the simulator's and not the circuit's. ngspice lets its step
+grow along the linear ramp of the clock source, and the tree and the latches then switch
+inside one step, where the solution can settle a latch in its other state. A 0.2 ns ramp
+ends in a breakpoint just before the tree switches, which keeps the step short.
+
+No setting of the flow mends it. An input transition of 2.0 or 1.2 ns on clk in the SDC
+gave the same netlist, and the tree already gives the flops sharp edges. In the deck
+alone, trtol = 1 gave 80.000 us in both windows with 2 ns edges, in 16132 time points
+against 12995 with 0.2 ns edges at the default trtol, while gear integration and
+reltol = 1e-4 lost counts before 43 us. The frame bench keeps 0.2 ns clock edges and the
+default trtol.

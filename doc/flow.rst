@@ -27,7 +27,7 @@ Settings
    * - Outputs
      - 5 fF load, valid within 500 ns of the clock edge
    * - Repair corners
-     - slow: ss, -40 C, 1.60 V; fast: ff, -40 C, 1.95 V
+     - ss at -40 C and 1.60 V (slow), ff at -40 C and 1.95 V (fast)
    * - Hold margin
      - 0.2 ns (HOLD_SLACK_MARGIN)
    * - Timing repair
@@ -40,7 +40,8 @@ Settings
 The bench's inputs have 2 ns edges from rail to rail behind 1 kOhm, which is 1.2 ns
 between 20 and 80%, the thresholds at which the Liberty measures slew. phi_rst and
 phi_smp are asynchronous to clk and enter two-flop synchronisers. rst_n is an
-asynchronous reset whose release needs no synchroniser (see the comment in the RTL).
+asynchronous reset whose release needs no synchroniser, because at its release only
+the synchronisers' first stages can have an input that differs from their reset value.
 Their paths therefore keep only the 100 ns bound.
 
 The library views just outside the sign-off corners were chosen, because the kit has
@@ -59,7 +60,8 @@ It reuses the flow's results when the flow's make finds them up to date, and fai
 without printing a figure when they are missing or a report cannot be read.
 
 The figures below are from the routed layout of `make flow` and `signoff sim
-signoff/dipico_tia.toml flow --corner tt --out build/sim_flow` (flow_violations,
+signoff/dipico_tia.toml flow --corner tt --out build/sim_flow` on commit d1b5dee, in the
+worktree and again in a fresh clone with the same result (flow_violations,
 flow_slack_slow, flow_slack_fast and flow_derate all met).
 
 .. list-table::
@@ -84,8 +86,8 @@ flow_slack_slow, flow_slack_fast and flow_derate all met).
    * - Die area
      - 3600 um2
    * - Flow wall time
-     - 76 s with 4 threads on an idle machine, 92 s with 2 threads beside three
-       ngspice runs
+     - 76 s and 86 s with 4 threads in `make all`, 92 s with 2 threads while three
+       ngspice runs shared the machine
 
 .. list-table::
    :header-rows: 1
