@@ -781,3 +781,25 @@ alone, trtol = 1 gave 80.000 us in both windows with 2 ns edges, in 16132 time p
 against 12995 with 0.2 ns edges at the default trtol, while gear integration and
 reltol = 1e-4 lost counts before 43 us. The frame bench keeps 0.2 ns clock edges and the
 default trtol.
+
+Overrange figure that the next reset had masked
+-----------------------------------------------
+
+Once the follower sinks had a bias of their own (the note above), the case of one channel
+at 2.5 nA read 1.09% at tt, 1.12% at slow and 1.72% at fast, against 0.075%, 0.11% and
+0.65% before (the overrange bench, extracted core). Waveform copies of the overrange bench
+at tt on both circuits show why. int2 swings 250.68 mV in the overranged frame against
+247.86 mV in the reference frame (+1.14%) in both, which is the tail-charge error of the
+note on overranged channels. In the earlier circuit the overranged channel's own reset at
++102.5 us moved vbp, and through it vbsf rose 2.3 mV by the reading at +105 us. That pulled
+every output down by about 2.7 mV and cancelled the integrator error at that instant
+only, so the earlier figures were an accident of the reading time.
+
+A fourth attempt shortened the input devices again, to 2.94 um by 1.1 um with W/L kept.
+It gave 0.37% at tt and 0.89% at fast, but the noise estimate rose to 1.044 pA at tt and
+1.040 pA at slow, over the specification's 1 pA, because the loop term (0.91 pA) and the
+in-band term (0.48 pA) both carry the inputs' 1/f noise. The overrange error falls about
+in proportion to the input area W L, and the noise rises as its inverse square root, so
+1% at fast needs at most about 3.5 um2 and 1 pA at least about 3.8 um2. That scratch
+copy was not kept. The inputs stay at 4 um by 1.5 um, and a per-channel overload reset,
+which keeps an overranged channel's loop closed, is the remaining lever.
