@@ -770,17 +770,22 @@ with 200 fF, did the same (windows of 82 and 181 us with 2 ns edges, 80.000 us w
 0.2 ns). In the cycle where cds falls, count_0, count_1 and cds left their state at an
 accepted time point 0.42 ns after the one before, while every node of the clock tree
 was still at 0 V, and the count then read 11, 11 and 9. The flops moved before their
-clock did, so the error is the simulator's and not the circuit's. ngspice lets its step
-grow along the linear ramp of the clock source, and the tree and the latches then switch
-inside one step, where the solution can settle a latch in its other state. A 0.2 ns ramp
-ends in a breakpoint just before the tree switches, which keeps the step short.
+clock did, which points at the simulator's solution inside one long step rather than at
+the circuit.
 
 No setting of the flow mends it. An input transition of 2.0 or 1.2 ns on clk in the SDC
 gave the same netlist, and the tree already gives the flops sharp edges. In the deck
 alone, trtol = 1 gave 80.000 us in both windows with 2 ns edges, in 16132 time points
 against 12995 with 0.2 ns edges at the default trtol, while gear integration and
-reltol = 1e-4 lost counts before 43 us. The frame bench keeps 0.2 ns clock edges and the
-default trtol.
+reltol = 1e-4 lost counts before 43 us.
+
+The whole frame bench with 2 ns edges and trtol = 1 then gave 80.000 us in every window
+at tt (1331 s) and slow (1217 s), but 79 and 83 us at fast (1404 s), against about 450 s
+a corner with 0.2 ns edges. In the deck alone at tt, a 2 ns ramp drawn as ten linear
+segments of 0.2 ns, so that no step inside the edge can exceed 0.2 ns, still gave a first
+window of 82 us. A long step along the ramp is therefore not the whole cause, and the
+cause is not settled. The frame bench keeps 0.2 ns clock edges and the default trtol,
+and the datasheet gives 0.2 ns as the clock edge that was simulated.
 
 Overrange figure that the next reset had masked
 -----------------------------------------------

@@ -6,9 +6,9 @@ XSEQ clk rst_n phi_rst phi_smp rst_q mid_q smp_q cds_q vdd vss tia_seq
 * line drivers
 * The flops do not drive the switch lines themselves. Loaded with the four channels,
 * their outputs slowed enough that the window counter lost counts in ngspice. The clock
-* reaches the flops through the clock tree of the stock flow. Benches must still give
-* clk edges of 0.2 ns, because on slower edges ngspice lets its time step grow along the
-* ramp and resolves the flops' latches wrongly inside a single step.
+* reaches the flops through the clock tree of the stock flow. Benches give clk edges of
+* 0.2 ns, because with 2 ns edges the gate netlist lost or added window cycles in ngspice
+* at tt and fast, for a cause not yet settled.
 XDR1 rst_q vss vss vdd vdd rst sky130_fd_sc_hd__buf_4
 XDR2 mid_q vss vss vdd vdd mid sky130_fd_sc_hd__buf_4
 XDR3 smp_q vss vss vdd vdd smp sky130_fd_sc_hd__buf_4
