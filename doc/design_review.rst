@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work, a second review of the plan followed, the
-first cut was reviewed once it converted at every corner (R9 to R17), and the drawn core
+first cut was reviewed once it converted at every corner (R9 to R19), and the drawn core
 was reviewed once it signed off (R20 to R27). The table
 keeps every finding with its severity, the fix and the bench or run that covers it.
 Unless a row says otherwise, its figures come from the runs of
@@ -201,6 +201,25 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - the fault layout_unshielded_sum, which fails spec:crosstalk. With the patch
        applied the crosstalk figure reads 1.79% at tt, 1.53% at slow and 2.08% at fast
        (the fault run of signoff), against 0.078%, 0.072% and 0.070% without it.
+   * - R18
+     - The sequencer's flops take clk unbuffered, and on the cell SPICE the window
+       counter lost counts with 2 ns clock edges.
+     - moderate
+     - tia_seq goes through the kit's stock OpenROAD flow (flow/), and the logic's
+       SPICE comes from its final netlist with the clock tree (three clkbuf_8). The
+       frame bench was run with 2 ns edges on that netlist, and the windows still read
+       82 us at tt and 75 to 82 us at fast, 79 to 83 us at fast with trtol = 1, for a
+       cause that is not settled (doc/failures.rst).
+     - frame, window_min_us and window_max_us: 80.000 us at every corner with 0.2 ns
+       edges. The 2 ns edge stays open as clock_edges in signoff/pending.
+   * - R19
+     - The gate-netlist converter is a 478-line Verilog tokenizer and parser written by
+       hand.
+     - moderate
+     - tools/gates2spice.py reads the JSON netlist that Yosys writes from the flow's
+       final Verilog and connects every pin by name from the kit's .subckt lines.
+     - tests/test_gates2spice.py: a small netlist with every pin on its net, a cell
+       missing from the kit and a garbled JSON, which must fail.
    * - R20
      - With one channel cut off by an overrange, the other channels read 9 to 13% high,
        and two channels at 2.5 nA starve the shared mirror. The plan put this down to

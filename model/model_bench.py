@@ -50,7 +50,6 @@ ZERO_FRAME = 1
 HOLD_FRAMES = 5
 HOLD_FLAT = 1
 
-HELD = re.compile(r"^held_f(\d+) = (\S+) (\S+) (\S+) (\S+)\s*$")
 PARAM = re.compile(r"^param (\w+) = (\S+)\s*$")
 SPICE_ERROR = re.compile(r"^(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted)", re.I | re.M)
 
@@ -252,20 +251,10 @@ def worst_error(model, transistors):
 
 def model_held(output, frames):
     """Held outputs that the model's testbench printed, [frame][channel]."""
-    held = {}
-    for line in output.splitlines():
-        match = HELD.match(line)
-        if match:
-            try:
-                held[int(match.group(1))] = [float(value) for value in match.group(2, 3, 4, 5)]
-            except ValueError:
-                raise BenchError(f"garbled model line: {line}") from None
-    missing = [frame for frame in range(len(frames)) if frame not in held]
-    if missing:
-        raise BenchError(f"the model printed no held output for frames {missing}")
-    if "TB DONE" not in output:
-        raise BenchError("the model's testbench did not finish")
-    return [held[frame] for frame in range(len(frames))]
+    try:
+        return replay.held_outputs(output, len(frames))
+    except replay.ReplayError as error:
+        raise BenchError(str(error)) from None
 
 
 def model_parameters(output):

@@ -154,10 +154,10 @@ def held_outputs(output, frames):
             except ValueError:
                 raise ReplayError(f"garbled model line: {line}") from None
     if "TB DONE" not in output:
-        raise ReplayError("the replay testbench did not finish")
+        raise ReplayError("the model's testbench did not finish")
     missing = [frame for frame in range(frames) if frame not in held]
     if missing:
-        raise ReplayError(f"the replay printed no held output for {len(missing)} frames")
+        raise ReplayError(f"the model printed no held output for {len(missing)} frames")
     return [held[frame] for frame in range(frames)]
 
 
