@@ -44,7 +44,7 @@ Cl4 out4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4 vdd i(Vsup) xdut.smp xdut.cds
-tran 0.1u 326u
+tran 0.2u 326u
 meas tran supply_level avg v(vdd) from=100u to=120u
 let half_supply = supply_level/2
 set threshold = "$&half_supply"

@@ -808,3 +808,16 @@ in proportion to the input area W L, and the noise rises as its inverse square r
 1% at fast needs at most about 3.5 um2 and 1 pA at least about 3.8 um2. That scratch
 copy was not kept. The inputs stay at 4 um by 1.5 um, and a per-channel overload reset,
 which keeps an overranged channel's loop closed, is the remaining lever.
+
+Frame bench slowed by the flow's netlist
+----------------------------------------
+
+The first clean-clone run with the sequencer from the stock flow took 1207 s, over its
+20 minutes on 8 cores, and the frame bench alone 664 to 806 s a corner against about
+450 s before. Its 67 cells carried four dlygate4sd3 and seven clkdlybuf4s15 from hold
+repair and three clkbuf_8 of the clock tree, and the transient ran at 25.3 time steps
+per second at tt against 36.5. A hold margin of 0.05 ns in place of 0.2 ns leaves out
+the four dlygate4sd3 (63 cells, hold slack 0.114 ns at fast and 0.562 ns at slow), and
+the frame bench's largest step is now 0.2 us. Runs of `signoff sim ... frame` at the
+three corners at once then took 387 s (tt), 400 s (slow) and 342 s (fast), with every
+window at 80.000 us and the conversion error at 3.38%, 16.41% and 13.55%.

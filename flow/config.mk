@@ -15,7 +15,10 @@ export SDC_FILE = $(FLOW_DIR)/tia_seq.sdc
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.2
+
+# A hold margin of 0.2 ns made repair add four dlygate4sd3, which every step of the frame
+# bench's transient pays for; 0.05 ns leaves 0.11 ns of hold slack at fast.
+export HOLD_SLACK_MARGIN = 0.05
 
 # floorplan
 export DIE_AREA  = 0 0 60 60
