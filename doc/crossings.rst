@@ -38,6 +38,8 @@ benches startup, stability, sh, gain, leakage and noise, and keeps every log in
 build/crossings/. The figures below are from that run on the repaired core (shorter
 input devices, 150 fF plate capacitor, 1.0 pF load, clamp released at +20.5 us). gain,
 leakage and noise simulate the extracted core with the other blocks as schematics.
+The figures are from commit 9654812, before the follower sinks had a bias of their own
+and before the electrode currents stepped inside the reset, and they were not rerun.
 stability uses the schematic halves, and startup and sh use only their own blocks. The
 sh bench runs its droop row at the corner's supply and again at 1.62 V.
 

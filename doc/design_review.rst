@@ -7,7 +7,7 @@ was reviewed once it signed off (R20 to R27). The table
 keeps every finding with its severity, the fix and the bench or run that covers it.
 Unless a row says otherwise, its figures come from the runs of
 `signoff run signoff/dipico_tia.toml` and `signoff run signoff/tia_core.toml` that the
-clean-clone .ci/run made on commit 9654812, with the drawn core extracted and the other blocks as schematics. The stability
+clean-clone .ci/run made on commit 6c3f500, with the drawn core extracted and the other blocks as schematics. The stability
 bench uses the schematic halves, and the startup bench only tia_ref and tia_bias.
 
 .. list-table::
@@ -26,22 +26,22 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - Correlated double sampling in tia_sh. The follower side of a series hold
        capacitor is clamped to vcm while int settles, and the window runs from the clamp
        release to the fall of smp.
-     - noise. At tt the estimate is 0.829 pA rms. The reset term alone
+     - noise. At tt the estimate is 0.832 pA rms. The reset term alone
        would be 0.832 pA, and 0.002 pA of it is left after 13 us of settling.
    * - R2
      - With the folding nodes following vdd, the input devices' gate-drain capacitance
        alone puts 0.7 to 0.8 mV of 10 kHz ripple on the output.
      - serious
      - Every input device has an nmos cascode gated from vbc, which is referred to vss.
-     - psr_10k, psr_1k. The 10 kHz run gives 0.117 mV at tt, 0.100 mV at slow and
-       0.153 mV at fast, and the 1 kHz run 0.106, 0.076 and 0.125 mV.
+     - psr_10k, psr_1k. The 10 kHz run gives 0.129 mV at tt, 0.096 mV at slow and
+       0.160 mV at fast, and the 1 kHz run 0.113, 0.086 and 0.113 mV.
    * - R3
      - With a follower gain near 0.8, full scale needs more swing on int than the slow
        corner allows, and gain_min falls to about 1.57 mV/pA.
      - serious
      - The follower's body is tied to its source. Cint is 39 fF, 40 fF with the
        drawn contact and wiring to its output.
-     - gain. gain_min is 1.680 mV/pA at slow and 1.948 mV/pA at tt.
+     - gain. gain_min is 1.681 mV/pA at slow and 1.948 mV/pA at tt.
    * - R4
      - A short sample window leaves part of the frame-to-frame change on the hold
        capacitor, and the first 240 pA frame after a zero frame reads 5.5% low.
@@ -49,12 +49,12 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - The hold capacitor tracks int from +8.5 to +100.5 us, and its charge sharing
        settles while the clamp holds the follower side.
      - frame, function_typical. The first frame after two zero frames reads
-       1.933 to 1.947 mV/pA at tt, an error of 3.35%.
+       1.932 to 1.947 mV/pA at tt, an error of 3.39%.
    * - R5
      - ngspice's default gmin of 1e-12 S adds 0.8 pA at the summing node.
      - moderate
      - Every bench of a picoampere node sets gmin to 1e-15 S and prints it.
-     - leakage. 0.239 pA at fast, with gmin printed as 1e-15 S.
+     - leakage. 0.240 pA at fast, with gmin printed as 1e-15 S.
    * - R6
      - The charge left on the summing node is about 35 / A of the signal, so the loop
        gain must stay near 78 dB up to full scale.
@@ -94,7 +94,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - The psr_10k run simulates the phases 0, 90, 180 and 270 degrees, fits the four
        shifts as c + a cos + b sin, and prints the magnitude of c plus the amplitude, the largest
        shift at any phase. What the fit leaves is printed as residual_mv.
-     - psr_10k. residual_mv is at most 0.0001 mV at tt.
+     - psr_10k. residual_mv is at most 0.0005 mV at tt.
    * - S3
      - Crosstalk was measured from channels 1 and 2 only, while coupling in a drawn
        core is directional.
@@ -119,8 +119,8 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        since the first frame. The twelve pairs are printed with their spread
        (pair_spread_pct). reltol is 1e-4 and the step at most 0.1 us on this bench
        (doc/failures.rst).
-     - crosstalk. The worst pair reads 0.078% at tt, 0.072% at slow and 0.070% at
-       fast, and the twelve pairs agree within 0.027%, 0.042% and 0.018%.
+     - crosstalk. The worst pair reads 0.063% at tt, 0.053% at slow and 0.066% at
+       fast, and the twelve pairs agree within 0.0011%, 0.0023% and 0.0009%.
    * - R10
      - The supply-rejection figures included the drift after power-up, so the four
        10 kHz phases gave 0.06 to 0.89 mV at slow where they should agree.
@@ -130,7 +130,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        from an operating point and run at reltol 1e-4, because at the default reltol
        single frames jumped by up to 1.4 mV (doc/failures.rst). The drift between two
        ripple-free frames is printed (drift_mv).
-     - psr_10k, psr_1k. drift_mv is at most 0.012 mV (psr_10k) and 0.065 mV (psr_1k).
+     - psr_10k, psr_1k. drift_mv is at most 0.0042 mV (psr_10k) and 0.078 mV (psr_1k).
        doc/mismatch.rst gives psr_10k over 10 mismatch samples.
    * - R11
      - The sequencer on the kit's cell SPICE slows a transient about fifty times, so
@@ -145,10 +145,10 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        side, dipico_tia.toml with one worker over the cores so that the layout fault
        runs its three corners at once.
      - tools/ci_times.py prints every bench's time and their sum after each
-       configuration in .ci/run. The clean-clone run of 9654812 took 558 s on 8
-       cores, with 2924 s of bench time in 63 runs for dipico_tia.toml (4984 to
-       8342 s in the nine runs before R25). The frame runs are the longest, 422 to
-       430 s.
+       configuration in .ci/run. The clean-clone run of 6c3f500 took 1207 s on 8
+       cores, with 4528 s of bench time in 67 runs for dipico_tia.toml (4984 to
+       8342 s in the nine runs before R25). The frame runs are the longest, 664 to
+       806 s.
    * - R12
      - The noise estimate was 0.946 pA against the 1 pA limit, with 0.88 pA from the
        integrating loop.
@@ -156,9 +156,9 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - The shared half is doubled with a 1:2 mirror, the folding sources (w=0.5 l=12)
        and output mirrors (w=0.5 l=16) run at low gm/I, C_L was 1.26 pF (1.0 pF since
        R21), and the inputs carry 0.9 uA. doc/noise.rst keeps the trade.
-     - noise on the extracted core. 0.829 pA at tt and 0.825 pA at slow (loop term
+     - noise on the extracted core. 0.832 pA at tt and 0.829 pA at slow (loop term
        0.729 and 0.710 pA), above the plan's 0.8 pA since the input devices were
-       shortened (R20). Power is 17.1 uW at tt.
+       shortened (R20). Power is 17.6 uW at tt.
    * - R13
      - signoff looks for subcircuits only in a cell's own files, so tia_core as a
        listed cell could not be read once it had a layout.
@@ -174,8 +174,8 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - moderate
      - tia_sh takes the plate to vcm for about 0.9 us after smp rises before it joins
        int. The fall of smp is not delayed, so the window stays 80 us.
-     - crosstalk prints memory_pct for every channel. It is at most 0.0093% at tt,
-       0.038% at slow and 0.0036% at fast.
+     - crosstalk prints memory_pct for every channel. It is at most 0.0097% at tt,
+       0.040% at slow and 0.0037% at fast.
    * - R15
      - The planned input order could not be drawn on one shared tail strip.
      - moderate
@@ -190,8 +190,8 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - benches/core.sp with tools/core_bench.py moves each channel's input gates in
        the extracted netlist onto a probe node and runs the double injection, reset
        and integrating. The netlist edit has tests (tests/test_core_bench.py).
-     - core_stability. The smallest margin of the four loops is 73.3 degrees at tt,
-       69.4 at slow and 74.0 at fast, all in the reset state. The first drawn core
+     - core_stability. The smallest margin of the four loops is 74.0 degrees at tt,
+       69.4 at slow and 73.3 at fast, all in the reset state. The first drawn core
        gave 59.6 degrees at slow (doc/failures.rst).
    * - R17
      - A layout fault of 0.1 fF may not move the crosstalk figure enough to be caught.
@@ -199,8 +199,8 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - tests/faults/layout_unshielded_sum.patch runs the summing node of channel 2
        beside the int line of channel 1 without its shield, which adds 0.70 fF.
      - the fault layout_unshielded_sum, which fails spec:crosstalk. With the patch
-       applied the crosstalk figure reads 1.79% at tt, 1.53% at slow and 2.08% at fast
-       (the fault run of signoff), against 0.078%, 0.072% and 0.070% without it.
+       applied the crosstalk figure reads 1.80% at tt, 1.55% at slow and 2.10% at fast
+       (the fault run of signoff), against 0.063%, 0.053% and 0.066% without it.
    * - R18
      - The sequencer's flops take clk unbuffered, and on the cell SPICE the window
        counter lost counts with 2 ns clock edges.
@@ -230,13 +230,16 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        next frame. The cut-off input moves the tail node by about 7 mV, and every live
        input's gate charge follows it out of its Cint. The input devices are now 4 um by
        1.5 um (W/L kept), a dummy pair on the tail separates every two channels in the
-       input row, and C_L is 1.0 pF (R21). Two channels at once still starve the shared
-       half, which the datasheet states (doc/failures.rst).
-     - overrange_one (the project's 1%): 0.075% at tt, 0.11% at slow and 0.65% at fast.
-       The shared mirror keeps 31%, 36% and 26% of its current with one input cut off
-       (stability, mirror_cut_pct). Two channels at 2.5 nA take 75 to 82% off the other
-       readings (two_high_pct). Over 10 mismatch samples at tt one channel moves the
-       others by 0.90 to 2.45% (doc/mismatch.rst), which stays open in
+       input row, and C_L is 1.0 pF (R21). Inputs of 2.94 um by 1.1 um met the row but
+       put the noise estimate over 1 pA and were not kept. Two channels at once still
+       starve the shared half, which the datasheet states (doc/failures.rst).
+     - overrange_one (the project's 1%): 1.09% at tt, 1.12% at slow and 1.72% at fast,
+       missed after four attempts and open in signoff/pending. The earlier 0.075 to
+       0.65% were masked by the next reset moving the follower bias. The shared mirror
+       keeps 31%, 36% and 26% of its current with one input cut off (stability,
+       mirror_cut_pct). Two channels at 2.5 nA take 73 to 80% off the other readings
+       (two_high_pct). Over 10 mismatch samples at tt, on the earlier follower bias, one
+       channel moved the others by 0.90 to 2.45% (doc/mismatch.rst), which stays open in
        signoff/pending.
    * - R21
      - The clamp released 10 us after the reset opened, which left 2.5 to 4.8% of the
@@ -248,9 +251,9 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        The plate capacitor is 150 fF, which cut the sample switch's step from -4.3 to
        about -1.6 mV, and C_L is 1.0 pF, which restored the settling and the slow
        corner's recovery after an overrange (doc/failures.rst).
-     - zero_level_typical and zero_level (the project's 4 and 6 mV): 3.48 mV at tt,
-       4.25 mV at slow and 3.91 mV at fast. overrange_recovery_typical and
-       overrange_recovery (2.5% and 5%): 0.26%, 0.16% and 0.28%. frame reads every
+     - zero_level_typical and zero_level (the project's 4 and 6 mV): 3.51 mV at tt,
+       4.16 mV at slow and 4.14 mV at fast. overrange_recovery_typical and
+       overrange_recovery (2.5% and 5%): 0.065%, 0.19% and 0.029%. frame reads every
        window as 80.000 us.
    * - R22
      - The clamp pfet leaks about 0.8 pA from the floating follower gate at the fast
@@ -260,6 +263,9 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        the droop over the hold time. The sample switch keeps its short channel.
      - hold_droop and hold_droop_low_supply (the project's 0.1 mV): 0.0015 mV at tt,
        0.0001 mV at slow, 0.0088 mV at fast and 0.0020 mV at fast with vdd = 1.62 V.
+       output_hold (the project's 0.2 mV) holds the whole valid time, +102.5 to
+       +108.5 us, through the next reset: 0.0137, 0.0094 and 0.0147 mV at full scale
+       (gain, extracted core).
    * - R23
      - The noise bench left the follower gate floating with the clamp open, so at the
        fast 1.62 V crossing the follower sat in triode and the estimate read 1.07 pA.
@@ -275,13 +281,13 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - moderate
      - The crosstalk and linearity benches start their transient from zero with uic,
        as the overrange bench does.
-     - The sign-off run of 9654812 prints no note of a transient operating point.
+     - The sign-off run of 6c3f500 prints no note of a transient operating point.
    * - R25
      - The four psr_10k runs of a corner simulated the same four rippled transients.
      - moderate
      - The locked row runs psr_10k once a corner, and the bench simulates the four
        phases itself against one ripple-free transient.
-     - psr_10k, three runs of 73 to 79 s in the clean-clone run.
+     - psr_10k, three runs of 75 to 79 s in the clean-clone run.
    * - R26
      - The plan's 78 dB of open-loop gain up to full scale is missed at the fast 1.62 V
        crossing, where the gain rows hold.

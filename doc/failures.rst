@@ -709,13 +709,13 @@ last two at slow and fast too (largest change of the held output from +102.5 to
 +108.3 us):
 
 =========================================================  =======  =======  =======
-Change in tia_bias                                          tt (mV)  slow     fast
+Change in tia_bias                                         tt (mV)  slow     fast
 =========================================================  =======  =======  =======
-none                                                        1.05
-1 pF on vbc to vss                                          1.05
-2 pF on vbp to vdd                                          0.69
-2 pF on vbp to vdd and 4 pF on vbsf to vss                  0.195    0.057    0.29
-vbsf fed from a pmos diode of its own on iref, no caps      0.031    0.034    0.019
+none                                                       1.05
+1 pF on vbc to vss                                         1.05
+2 pF on vbp to vdd                                         0.69
+2 pF on vbp to vdd and 4 pF on vbsf to vss                 0.195    0.057    0.29
+vbsf fed from a pmos diode of its own on iref, no caps     0.031    0.034    0.019
 =========================================================  =======  =======  =======
 
 The last is kept. It costs one more 100 nA branch (0.18 uW) and no capacitor. At tt

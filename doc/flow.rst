@@ -59,10 +59,12 @@ DRC errors, the nets that break the antenna rule and every signal net without wi
 It reuses the flow's results when the flow's make finds them up to date, and fails
 without printing a figure when they are missing or a report cannot be read.
 
-The figures below are from the routed layout of `make flow` and `signoff sim
-signoff/dipico_tia.toml flow --corner tt --out build/sim_flow` on commit d1b5dee, in the
-worktree and again in a fresh clone with the same result (flow_violations,
-flow_slack_slow, flow_slack_fast and flow_derate all met).
+The figures below are from the flow bench of the clean-clone CI run of commit 6c3f500
+(its command.log), in which flow_violations, flow_slack_slow, flow_slack_fast and
+flow_derate were all met. `make all` on commit 3f76b84 placed the same cells, and
+the flow bench on its layout gave the same figures. The
+worst paths were read from that layout's final timing report (6_finish.rpt) and from
+the runs on commit d1b5dee.
 
 .. list-table::
    :header-rows: 1
@@ -86,8 +88,7 @@ flow_slack_slow, flow_slack_fast and flow_derate all met).
    * - Die area
      - 3600 um2
    * - Flow wall time
-     - 76 s and 86 s with 4 threads in `make all`, 92 s with 2 threads while three
-       ngspice runs shared the machine
+     - 74 s in the CI run and 80 s in `make all` on commit 3f76b84, each with 4 threads
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,9 @@ at tt, once and outside CI, with `make mismatch`, which runs
 output in build/mismatch/. The figures below are from that run on the circuits of commit
 9654812 (the overrange bench was added to the target in the same session and run the
 same way). Every run simulates tia_core from its extracted netlist and the other blocks
-as schematics.
+as schematics. The figures are from commit 9654812, before the follower sinks had a
+bias of their own and before the electrode currents stepped inside the reset, and they
+were not rerun.
 
 Gain
 ----

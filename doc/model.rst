@@ -102,29 +102,30 @@ frame before, over 250 pA, for the model and the transistors alike.
 specification's 3%. The bench exits non-zero when a simulation fails or a reading is
 missing or cannot be parsed.
 
-The figures below come from ``signoff sim signoff/dipico_tia.toml model --corner CORNER
---out build/sim_model_CORNER`` on this version. tia_core is the extracted core
+The figures below come from the model bench of the clean-clone CI run of commit
+6c3f500 (its command.log at tt, slow and fast). tia_core is the extracted core
 (capacitance only) and the other blocks are schematics. The four tia_sh of the
 schematic are equal, so the hold's two figures apply to every channel.
 
-=============================  ===============  ===============  ===============
-Figure (model bench)           tt               slow             fast
-=============================  ===============  ===============  ===============
-cint_ff                        40.022           46.385 to 46.386 34.271 to 34.272
-leak_pa                        -0.0030          -0.0024          -0.239
-offset_mv                      -0.62 to -0.56   -2.78 to -2.61   -0.15 to -0.13
-memory_pct                     -0.003 to 0.000  -0.022 to -0.017 -0.001 to 0.001
-xtalk_pct (12 pairs)           -0.063 to -0.060 -0.053 to -0.048 -0.067 to -0.065
-hold_gain                      0.97515          0.97980          0.97372
-level_v                        0.29776          0.26605          0.34193
-model gain (mV/pA)             1.9492           1.6898 to 1.6899 2.2729 to 2.2730
-macro gain (mV/pA)             1.9492 to 1.9494 1.6888 to 1.6891 2.2731 to 2.2733
-gain_error_pct                 0.0077           0.065            0.014
-bench run time                 151 s            143 s            157 s
-=============================  ===============  ===============  ===============
+=============================  ================  ================  ================
+Figure (model bench)           tt                slow              fast
+=============================  ================  ================  ================
+cint_ff                        40.021 to 40.022  46.384 to 46.386  34.271 to 34.272
+leak_pa                        -0.0030           -0.0024           -0.239
+offset_mv                      -0.62 to -0.56    -2.77 to -2.60    -0.15 to -0.13
+memory_pct                     -0.003 to 0.000   -0.023 to -0.018  -0.001 to 0.001
+xtalk_pct (12 pairs)           -0.063 to -0.060  -0.053 to -0.047  -0.067 to -0.065
+hold_gain                      0.97515           0.97969           0.97369
+level_v                        0.29708           0.26521           0.34135
+model gain (mV/pA)             1.9492 to 1.9493  1.6897            2.2729
+macro gain (mV/pA)             1.9492            1.6889 to 1.6890  2.2729
+gain_error_pct                 0.0012            0.042             0.0023
+worst channel                  3                 1                 4
+bench run time                 193 s             176 s             169 s
+=============================  ================  ================  ================
 
 A negative leakage is charge that the node gains, as an oxidation current would give.
-The crosstalk is the same within 0.005 percentage points for every pair, so it comes
+The crosstalk is the same within 0.006 percentage points for every pair, so it comes
 from the shared half and the shared lines rather than from any one neighbour.
 
 Spike replay
@@ -132,7 +133,8 @@ Spike replay
 
 model/replay.py replays one second (10000 frames) of amperometric spikes on all four
 channels through the model in Icarus (model/tb_replay.sv), with seeded noise of
-0.829 pA rms input-referred. That is the noise estimate at tt on the extracted core.
+0.829 pA rms input-referred. That is the noise estimate at tt on the extracted core of
+commit 9654812, and the CI run of commit 6c3f500 gives 0.832 pA.
 Each spike has a foot, a linear rise and an exponential decay, and its current is
 applied in 5 us steps taken at their midpoints. The figures are typed in from "High-Density
 Neurochemical Microelectrode Array to Monitor Neurotransmitter Secretion":
@@ -140,9 +142,9 @@ Neurochemical Microelectrode Array to Monitor Neurotransmitter Secretion":
 =============  =============================================  ==========================
 Channels       Cells and figures                              Source
 =============  =============================================  ==========================
-1 to 3         SH-SY5Y: 333 events in 42 s, amplitudes 9.6 to  Section 5.5.3
-               1487 pA with a mean of 132.4 pA, half-width
-               1.26 ms
+1 to 3         SH-SY5Y: 333 events in 42 s, amplitudes 9.6     Section 5.5.3
+               to 1487 pA with a mean of 132.4 pA,
+               half-width 1.26 ms
 4              PC-12 control: amplitude 1.30 pA, half-width   Section 6.4
                7.33 ms
 =============  =============================================  ==========================
@@ -163,8 +165,9 @@ The recovered charge of a spike is the sum of its frames' outputs less the chann
 baseline (the mean of the frames that none of its spikes touches), divided by the
 channel's gain from the model's parameters and multiplied by the 100 us frame. The
 figures are from the model with the parameters of the extracted core at tt, in the
-``signoff sim signoff/dipico_tia.toml model --corner tt --out build/sim_model_tt`` run
-above (seed 1).
+`make replay` run on commit 3f76b84, which first runs ``signoff sim
+signoff/dipico_tia.toml model --corner tt --out build/sim_model_tt`` (seed 1). The model
+bench of the CI run of commit 6c3f500 prints the same figures at tt.
 
 =============  ======  ======================  ==========  ===========
 Channels       Spikes  Charge injected (fC)    Mean error  Worst error
@@ -178,9 +181,10 @@ all            26                              +0.56%      +14.5%
 
 The error is set by the noise. A PC-12 spike spans about 615 frames, and 0.829 pA per
 frame over that span is about 2.1 fC rms against its 13.7 fC. The worst SH-SY5Y error
-belongs to the smallest spike (10.7 fC). The slow and fast runs give the same figures
-within 0.03 percentage points, because the noise is input-referred and each corner's
-readings are converted with its own gain. ``make replay`` runs the model bench at tt
+belongs to the smallest spike (10.7 fC). At slow and fast the CI run's model bench gives the same
+mean errors within 0.03 percentage points and the same worst errors within 0.12,
+because the noise is input-referred and each corner's readings are converted with its
+own gain. ``make replay`` runs the model bench at tt
 and then the replay, which prints every spike and plots the second. doc/replay.png is
 generated that way, and its title names the run and the version that made it.
 
@@ -193,13 +197,14 @@ do not see it. In the macro the clamp then closes with every reset, so the next 
 reset pulls the held follower gate back to vcm at +102.5 us and out3 reads the clamp
 level at +105 us. The window did start at the reset's opening, but that shows only
 before +102.5 us (out3 at +102.4 us of its driven frame was 0.847 V at tt, where the
-model holds 0.784 V). The model bench on a patched copy of the project gave these
-figures. The gain bench misses gain_min with it as well (-0.550 mV/pA at tt), and
-the function rows were not run on it.
+model holds 0.784 V). Those figures and the gain bench's, which misses gain_min with the
+fault as well (-0.550 mV/pA at tt), come from a patched copy of commit 76ae2c8, and the
+function rows were not run on it. The table below is from the fault check of the CI run
+of commit 6c3f500, which caught the fault on spec:model_gain at every corner.
 
 ==============================  ========  ========  ========
 Figure (model bench, fault)     tt        slow      fast
 ==============================  ========  ========  ========
-macro gain, channel 3 (mV/pA)   0.0311    0.109     0.00687
-gain_error_pct                  6168      1448      32980
+macro gain, channel 3 (mV/pA)   0.0286    0.100     0.00614
+gain_error_pct                  6723      1585      36910
 ==============================  ========  ========  ========

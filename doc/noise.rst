@@ -27,9 +27,11 @@ The loop term goes as sqrt(F k T / (beta C_L,eff)) C_int / t_int. The feedback f
 beta is set by C_int and the electrode, so the design levers are the excess noise
 factor F of the OTA and the load C_L,eff (C_L with the clamped hold capacitor).
 
-Every figure below comes from the schematic, with estimated wire loads and junction
-areas, from ``signoff sim signoff/dipico_tia.toml BENCH --corner CORNER`` run from the
-project's root.
+The first cut and the levers below were simulated on the schematic, with estimated
+wire loads and junction areas, by ``signoff sim signoff/dipico_tia.toml BENCH --corner
+CORNER`` run from the project's root. The "Now" columns of the budget come from the
+noise bench of the clean-clone CI run of commit 6c3f500, on the extracted core with the
+other blocks as schematics.
 
 Noise budget
 ------------
@@ -45,41 +47,43 @@ Noise budget
    * - ``loop_pa``
      - 0.882
      - 0.831
-     - 0.509
-     - 0.477
+     - 0.729
+     - 0.710
    * - ``inband_pa``
      - 0.276
      - 0.286
-     - 0.194
-     - 0.197
+     - 0.363
+     - 0.376
    * - ``ktc_sample_pa``
      - 0.140
      - 0.145
-     - 0.140
-     - 0.145
+     - 0.080
+     - 0.084
    * - ``follower_pa``
      - 0.125
      - 0.174
-     - 0.116
-     - 0.142
+     - 0.133
+     - 0.173
    * - ``ktc_clamp_pa``
      - 0.072
      - 0.075
-     - 0.072
-     - 0.075
+     - 0.070
+     - 0.073
    * - ``reset_residual_pa``
      - 0.006
      - 0.018
-     - 0.019
-     - 0.037
+     - 0.002
+     - 0.007
    * - ``in_rms_pa``
      - 0.946
      - 0.911
-     - 0.579
-     - 0.561
+     - 0.832
+     - 0.829
 
-The loop time constant (``tau_us``) is 2.35 us at tt and 2.88 us at slow, against
-1.82 us and 2.34 us in the first cut.
+The loop time constant (``tau_us``) is 2.20 us at tt and 2.76 us at slow in the CI run,
+against 1.82 us and 2.34 us in the first cut. The growth of the loop and in-band terms
+over the last lever below comes from the shorter input devices of the repaired core,
+and the sample switch's kT/C fell with its larger plate (Repaired core).
 
 Excess noise factor
 -------------------
@@ -260,8 +264,10 @@ for robustness. The input devices went from 10 um by 4 um to 4 um by 1.5 um at t
 W/L, which leaves their thermal noise as it was but raises their 1/f noise, and C_L went
 from 1.26 pF to 1.0 pF. The smaller gates also took C_sum from 1.226 pF to 1.069 pF,
 which raises beta. The clean-clone `signoff run signoff/dipico_tia.toml` of commit
-9654812 gives 0.829 pA at tt and 0.825 pA at slow, with a loop term of 0.729 and
+6c3f500 gives 0.832 pA at tt and 0.829 pA at slow, with a loop term of 0.729 and
 0.710 pA and an in-band term of 0.363 and 0.376 pA. The 150 fF plate capacitor took the
-sample switch's kT/C term from 0.136 to 0.080 pA at tt. The estimate is above the
+sample switch's kT/C term from 0.136 to 0.080 pA at tt. Biasing the follower sinks from
+a diode of their own raised the follower term from 0.110 to 0.133 pA at tt, and the
+estimate from the 0.829 pA of the run of commit 9654812. The estimate is above the
 plan's 0.8 pA for the extracted core and below the specification's 1 pA, and the
 stretch row of 0.5 pA stays missed.

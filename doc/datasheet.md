@@ -11,8 +11,8 @@ has no trim, so every figure is untrimmed.
 The OTA and the four integrators (tia_core) are drawn in Magic by layout/tia_core.tcl
 and simulated from their extraction (capacitance only). tia_ref, tia_bias and tia_sh
 are simulated as schematics with junction areas and estimated wire loads. The sequencer
-tia_seq is synthesised from rtl/tia_seq.sv and simulated on the kit's standard-cell
-SPICE.
+tia_seq is placed and routed from rtl/tia_seq.sv by the stock OpenROAD flow (doc/flow.rst),
+and its final netlist is simulated on the kit's standard-cell SPICE.
 
 ## Block diagram
 
@@ -75,10 +75,13 @@ The frame bench reads window_min_us and window_max_us of 80.000 us at every corn
 fall of phi_smp is not used. int settles for 14 us between the reset release and the
 clamp release.
 
-Each output holds its sample from +102.5 us until the next rise of smp at +108.5 us.
-The next frame's reset moves the held outputs by up to 0.81 mV at tt, 0.87 mV at slow
-and 0.75 mV at fast. They are back within 0.2 mV of their final level from +104.2,
-+104.9 and +103.8 us, so a converter samples from +105 us, where the benches read them.
+Each output holds its sample from +102.5 us until the next rise of smp at +108.5 us,
+which gives a valid time of 6 us. Over that time a held full-scale output moves by at
+most 0.0137 mV at tt, 0.0094 mV at slow and 0.0147 mV at fast, the next frame's reset
+included (output_hold, hold_max_mv of the gain bench, extracted core, CI). The follower
+sinks are biased from a pmos diode of their own in tia_bias, so the swing of the OTA's
+folding nodes at the reset does not reach them. A converter can therefore sample
+anywhere in the valid time, and the benches read the outputs at +105 us.
 
 rst_n must be asserted before clk stops or the requests pause. A clock that stops
 inside the window leaves smp high and rst low, so every int runs into its rail and every
@@ -94,9 +97,9 @@ frames after it. A restart with the supply kept up was not simulated.
 | Supply | 1.62 to 1.98 V |
 | Temperature | 0 to 70 C |
 | Electrode potential vcm | 0.8 V, driven through 10 kOhm in the benches |
-| Electrode | 1 pF to ground, current edges of 1 us |
+| Electrode | 1 pF to ground, current steps of 1 us, taken inside the reset (+2.5 to +3.5 us) between frames |
 | Output load | 2 pF each |
-| Clock | 1 MHz, edges of @@clock_edge_ns@@ ns or less |
+| Clock | 1 MHz, edges of 0.2 ns as simulated |
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -104,29 +107,33 @@ frames after it. A restart with the supply kept up was not simulated.
 | slow | ss | 1.62 V | 0 C | high |
 | fast | ff | 1.98 V | 70 C | low |
 
-doc/crossings.rst gives the figures at the other pairings that these ranges allow.
+With 2 ns clock edges the frame bench on the flow's netlist read windows of 75 to 83 us,
+for a cause that is not settled (doc/failures.rst), so 0.2 ns is the only clock edge
+given. doc/crossings.rst gives the figures at the other pairings that these ranges
+allow.
 
 ## Runs
 
 Each figure below names its run from this table. Unless a row says otherwise it comes
 from the CI run, with tia_core simulated from its extracted netlist and the other blocks
-as schematics.
+as schematics. Commit 3f76b84 has the circuits of commit 6c3f500.
 
 | Run | Command | Circuits of |
 |---|---|---|
-| CI | `signoff run signoff/dipico_tia.toml` and `signoff run signoff/tia_core.toml`, made by the clean-clone .ci/run | commit 9654812 |
-| power | `make power`, which runs `signoff sim benches/power.toml power --corner tt` | commit 9654812 |
-| transfer | `make transfer-png`, which runs the linearity bench at tt | commit 9654812 |
-| frame plot | `make frame-png`, which runs the frame bench at tt | commit 9654812 |
-| area | `make area`, tools/block_area.py on ip/*.spice | commit 9654812 |
+| CI | `signoff run signoff/dipico_tia.toml` and `signoff run signoff/tia_core.toml`, made by the clean-clone .ci/run, with the model and flow benches (doc/model.rst, doc/flow.rst) | commit 6c3f500 |
+| power | `make power`, which runs `signoff sim benches/power.toml power --corner tt` | commit 3f76b84 |
+| transfer | `make transfer-png`, which runs the linearity bench at tt | commit 3f76b84 |
+| frame plot | `make frame-png`, which runs the frame bench at tt | commit 3f76b84 |
+| area | `make area`, tools/block_area.py on ip/*.spice | commit 3f76b84 |
+| replay | `make replay`, the model bench at tt and then model/replay.py (doc/model.rst) | commit 3f76b84 |
 | mismatch | `make mismatch`, 10 fixed-seed samples at tt (doc/mismatch.rst) | commit 9654812 |
 | crossings | `make crossings` (doc/crossings.rst) | commit 9654812 |
 | settling | a scratch copy of the gain bench that saved the outputs, zero current | commit 9654812 |
-| model | the model's command bench in `signoff run signoff/dipico_tia.toml` and `make replay` (doc/model.rst) | as doc/model.rst states |
-| flow | the flow's command bench in `signoff run signoff/dipico_tia.toml` (doc/flow.rst) | as doc/flow.rst states |
 
-The stability rows use the schematic halves, because their probe needs the input gates
-on a node of their own. core_stability repeats them on the extracted core.
+The mismatch, crossings and settling runs predate the follower bias of its own and the
+current steps inside the reset, and they were not repeated. The stability rows use the
+schematic halves, because their probe needs the input gates on a node of their own.
+core_stability repeats them on the extracted core.
 
 ## Characteristics
 
@@ -134,48 +141,48 @@ The limits of this table are the specification's.
 
 | Row | Limit | Result | Where | Source | Run, bench |
 |---|---|---|---|---|---|
-| function_typical | at most 5% | 3.35% | tt | extracted core | CI, frame |
-| function | at most 20% | 16.2% | worst of three, slow (tt 3.35%, fast 13.6%) | extracted core | CI, frame |
-| gain_min | at least 1.6 mV/pA | 1.680 mV/pA | slow | extracted core | CI, gain |
-| gain_max | at most 2.4 mV/pA | 2.272 mV/pA | fast (tt 1.948 mV/pA) | extracted core | CI, gain |
-| crosstalk | at most 0.5% | 0.078% | tt (slow 0.072%, fast 0.070%) | extracted core | CI, crosstalk |
-| psr_1k | at most 1 mV | 0.125 mV | fast (tt 0.106 mV, slow 0.076 mV) | extracted core | CI, psr_1k |
-| psr_10k | at most 1 mV | 0.153 mV | fast, worst of four ripple phases (tt 0.117 mV, slow 0.100 mV) | extracted core | CI, psr_10k |
-| leakage | at most 1 pA | 0.239 pA | fast | extracted core | CI, leakage |
-| offset_ch1 to offset_ch4 | sigma at most 5 mV | 1.92 to 2.00 mV | tt, 30 samples | extracted core | CI, offset |
-| noise (estimate) | at most 1 pA rms | 0.829 pA rms | tt (slow 0.825) | extracted core | CI, noise |
-| power | at most 20 uW | 17.1 uW | tt | extracted core | CI, frame |
-| stability_reset | at least 60 deg | 70.8 deg | slow (tt 77.0, fast 76.8) | schematic | CI, stability |
+| function_typical | at most 5% | 3.39% | tt | extracted core | CI, frame |
+| function | at most 20% | 16.4% | worst of three, slow (tt 3.39%, fast 13.6%) | extracted core | CI, frame |
+| gain_min | at least 1.6 mV/pA | 1.681 mV/pA | slow | extracted core | CI, gain |
+| gain_max | at most 2.4 mV/pA | 2.273 mV/pA | fast (tt 1.948 mV/pA) | extracted core | CI, gain |
+| crosstalk | at most 0.5% | 0.066% | fast (tt 0.063%, slow 0.053%) | extracted core | CI, crosstalk |
+| psr_1k | at most 1 mV | 0.113 mV | fast (tt 0.113 mV, slow 0.086 mV) | extracted core | CI, psr_1k |
+| psr_10k | at most 1 mV | 0.160 mV | fast, worst of four ripple phases (tt 0.129 mV, slow 0.096 mV) | extracted core | CI, psr_10k |
+| leakage | at most 1 pA | 0.240 pA | fast | extracted core | CI, leakage |
+| offset_ch1 to offset_ch4 | sigma at most 5 mV | 1.96 to 2.17 mV | tt, 30 samples | extracted core | CI, offset |
+| noise (estimate) | at most 1 pA rms | 0.832 pA rms | tt (slow 0.829) | extracted core | CI, noise |
+| power | at most 20 uW | 17.6 uW | tt (slow 12.4 uW, fast 25.7 uW) | extracted core | CI, frame |
+| stability_reset | at least 60 deg | 70.7 deg | slow (tt 77.0, fast 76.8) | schematic | CI, stability |
 | stability_integrate | at least 60 deg | 89.2 deg | tt | schematic | CI, stability |
-| core_stability | at least 60 deg | 69.4 deg | slow, reset (tt 73.3, fast 74.0) | extracted core | CI, core |
+| core_stability | at least 60 deg | 69.4 deg | slow, reset (tt 74.0, fast 73.3) | extracted core | CI, core |
 | startup | at most 100 us | 28.5 us | slow | schematic | CI, startup |
-| linearity (stretch) | at most 0.5% FS | 0.011% FS | tt | extracted core | CI, linearity |
-| noise_stretch (stretch) | at most 0.5 pA rms | 0.829 pA rms, missed | tt | extracted core | CI, noise |
-| model_gain | at most 3% | @@model_gain_error_max@@% | @@model_gain_error_corner@@ (tt @@model_gain_error_tt@@%) | model against extracted core | model |
+| linearity (stretch) | at most 0.5% FS | 0.0069% FS | tt | extracted core | CI, linearity |
+| noise_stretch (stretch) | at most 0.5 pA rms | 0.832 pA rms, missed | tt | extracted core | CI, noise |
+| model_gain | at most 3% | 0.042% | slow (tt 0.0012%, fast 0.0023%) | model against extracted core | CI, model |
 | logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | RTL and gate netlist | Icarus | CI, logic |
-| flow_violations | 0 | @@flow_violations@@ | sky130hd | flow | flow |
-| flow_slack_slow | at least 0 ns | @@flow_slack_slow_ns@@ ns | slow, 5% derate | flow | flow |
-| flow_slack_fast | at least 0 ns | @@flow_slack_fast_ns@@ ns | fast, 5% derate | flow | flow |
-| flow_derate | at least 5% | @@flow_derate_pct@@% | | flow | flow |
+| flow_violations | 0 | 0 | sky130hd | flow | CI, flow |
+| flow_slack_slow | at least 0 ns | 0.938 ns | slow, 5% derate | flow | CI, flow |
+| flow_slack_fast | at least 0 ns | 0.213 ns | fast, 5% derate | flow | CI, flow |
+| flow_derate | at least 5% | 5% | | flow | CI, flow |
 
 The project's configuration adds rows for the zero-current level, overrange and hold,
 with limits of its own.
 
 | Row | Limit | Result | Where | Source | Run, bench |
 |---|---|---|---|---|---|
-| zero_level_typical | at most 4 mV | 3.48 mV | tt | extracted core | CI, gain |
-| zero_level | at most 6 mV | 4.25 mV | slow (fast 3.91 mV) | extracted core | CI, gain |
-| overrange_one | at most 1% | 0.65% | fast (tt 0.075%, slow 0.11%) | extracted core | CI, overrange |
-| overrange_recovery_typical | at most 2.5% | 0.26% | tt | extracted core | CI, overrange |
-| overrange_recovery | at most 5% | 0.28% | fast (slow 0.16%) | extracted core | CI, overrange |
+| zero_level_typical | at most 4 mV | 3.51 mV | tt | extracted core | CI, gain |
+| zero_level | at most 6 mV | 4.16 mV | slow (fast 4.14 mV) | extracted core | CI, gain |
+| overrange_one | at most 1% | 1.72%, missed | fast (tt 1.09%, slow 1.12%) | extracted core | CI, overrange |
+| overrange_recovery_typical | at most 2.5% | 0.065% | tt | extracted core | CI, overrange |
+| overrange_recovery | at most 5% | 0.19% | slow (fast 0.029%) | extracted core | CI, overrange |
 | hold_droop | at most 0.1 mV | 0.0088 mV | fast (tt 0.0015 mV, slow 0.0001 mV) | schematic | CI, sh |
+| output_hold | at most 0.2 mV | 0.0147 mV | fast (tt 0.0137 mV, slow 0.0094 mV) | extracted core | CI, gain |
 | hold_droop_low_supply | at most 0.1 mV | 0.0020 mV | fast at 1.62 V | schematic | CI, sh |
 
 Other figures of the CI run are listed below.
 
 | Figure | tt | slow | fast | Source | Bench |
 |---|---|---|---|---|---|
-| Supply power, whole macro (uW) | 17.1 | 11.5 | 25.0 | extracted core | frame |
 | Open-loop gain over the swing, least (dB) | 83.6 | 79.8 | 85.0 | schematic | stability |
 | Reference current (nA) | 99 | 78 | 126 | schematic | startup |
 | Summing-node capacitance (pF) | 1.069 | | | extracted core | noise |
@@ -184,7 +191,7 @@ Other figures of the CI run are listed below.
 ## Transfer curve
 
 Over 0 to 250 pA the sampled step of channel 1 deviates from its best-fit line by at
-most 0.0106% of full scale, with a slope of 1.9493 mV/pA and an intercept of -3.44 mV
+most 0.0069% of full scale, with a slope of 1.9491 mV/pA and an intercept of -3.44 mV
 (extracted core, tt, transfer run). The other channels carry 125 pA meanwhile. The
 largest deviation is at 0 pA.
 
@@ -196,13 +203,13 @@ transfer run, plotted by tools/plot_transfer.py).
 
 ## Zero-current level
 
-With no electrode current each output reads slightly below its clamp level, by 3.48 mV
-at tt, 4.25 mV at slow and 3.91 mV at fast (zero_max_mv of the gain bench, CI). In the
-settling run at tt about 1.6 mV of it was the charge of the sample switch opening onto
-the 150 fF plate at the fall of smp, and most of the rest was settling left at the
-clamp release. The level cancels in any reading taken against a zero-current frame of
-the same channel. Over 10 mismatch samples at tt it ranges from 2.42 to 5.45 mV
-(mismatch run).
+With no electrode current each output reads slightly below its clamp level, by 3.51 mV
+at tt, 4.16 mV at slow and 4.14 mV at fast (zero_max_mv of the gain bench, extracted
+core, CI). In the settling run at tt about 1.6 mV of it was the charge of the sample
+switch opening onto the 150 fF plate at the fall of smp, and most of the rest was
+settling left at the clamp release. The level cancels in any reading taken against a
+zero-current frame of the same channel. Over 10 mismatch samples at tt it ranged from
+2.42 to 5.45 mV (mismatch run).
 
 ## Hold
 
@@ -210,30 +217,39 @@ Once smp falls the hold plate and the follower gate float as one island. Over th
 output's hold time (+102.5 to +108.5 us) the output droops by at most 0.0015 mV at tt,
 0.0001 mV at slow, 0.0088 mV at fast and 0.0020 mV at fast with a 1.62 V supply. The
 sh bench ramps int from the start level to 0.70, 0.93 and 1.16 V for these figures
-(schematic, CI). The follower and hold together have a gain of 0.974 at tt (schematic,
-CI, noise bench).
+(schematic, CI). The follower and hold together have a gain of 0.974 at tt (gain of the
+sh bench, schematic, CI).
 
 ## Overrange and memory
 
 A channel driven outside 0 to 250 pA runs its int into a rail, and its electrode then
 leaves vcm. With one channel at 2.5 nA or at -250 pA and the others at 125 pA, the
 other channels' readings move as listed below (extracted core, CI, overrange bench).
-The shared mirror keeps 31% of its current at tt, 36% at slow and 26% at fast with one
+The cut-off input's share of the shared tail moves the tail node, and each live input's
+gate charge follows it out of its own Cint. The case of one channel at 2.5 nA therefore
+misses the project's 1% at every corner, and it stays open in signoff/pending. The
+shared mirror keeps 31% of its current at tt, 36% at slow and 26% at fast with one
 input cut off (mirror_cut_pct, schematic halves, CI, stability bench).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Other channels, one channel overranged (one_pct) | 0.075% | 0.11% | 0.65% |
-| Every channel, the frame after (recovery_one_pct) | 0.26% | 0.16% | 0.28% |
-| Every channel, the frame after two (recovery_two_pct) | 0.30% | 0.73% | 0.24% |
+| Other channels, one channel overranged (one_pct) | 1.09% | 1.12% | 1.72% |
+| Every channel, the frame after (recovery_one_pct) | 0.065% | 0.19% | 0.029% |
+| Other two channels, two channels at 2.5 nA (two_high_pct) | 76.6% | 72.9% | 80.1% |
+| Every channel, the frame after two (recovery_two_pct) | 0.25% | 0.80% | 0.020% |
 
-These figures hold for the nominal circuit. Over 10 mismatch samples at tt the other
-channels move by 0.90 to 2.45% with one channel overranged, and the frame after reads up
-to 20% off (mismatch run), because each live input's offset changes with the share of
-the tail that it carries. Two channels overranged at once take more current from the
-shared tail than the shared half's folding source can give, so the shared mirror and
-every output sink starve. The other two channels then lose 75 to 82% of their readings
-in that frame (two_high_pct, over the three corners).
+Runs before the follower sinks had a bias of their own read one_pct as 0.075% at tt,
+0.11% at slow and 0.65% at fast. Those figures were masked. The overranged channel's
+own reset moved the sinks' bias and pulled every output down by about 2.7 mV at the
+reading time (+105 us, tt), which cancelled the integrators' error at that instant only.
+
+Two channels overranged at once take more current from the shared tail than the shared
+half's folding source can give, so the shared mirror and every output sink starve, and
+the other two channels lose most of their readings in that frame (two_high_pct). The
+frame after them reads within 0.80% at every corner (recovery_two_pct). Over 10 mismatch samples at tt, run on the earlier
+follower bias, the other channels moved by 0.90 to 2.45% with one channel overranged,
+and the frame after read up to 20% off (mismatch run), because each live input's offset
+changes with the share of the tail that it carries.
 
 The overranged channel's own reading saturates and then folds back. In a scratch
 waveform run at tt on the schematic of the core before its repairs, 2.5 nA read about
@@ -242,7 +258,7 @@ clamp released. Above about 3.6 nA int reaches its rail before the clamp release
 the reading falls towards the zero-current level. That threshold is estimated from the
 slope of int and was not simulated.
 
-A reading carries at most 0.0093% (tt), 0.038% (slow) and 0.0036% (fast) of the
+A reading carries at most 0.0097% (tt), 0.040% (slow) and 0.0037% (fast) of the
 previous frame's current change (memory_pct of the crosstalk bench, the second frame
 after a 200 pA step against the first, extracted core, CI).
 
@@ -257,33 +273,35 @@ noise bench). doc/noise.rst describes the design behind them.
 |---|---|---|
 | Integrating loop, wideband, two samples (loop_pa) | 0.729 | 0.710 |
 | In-band after CDS, 80 us window to 5 kHz (inband_pa) | 0.363 | 0.376 |
-| Follower and sink, two reads (follower_pa) | 0.110 | 0.154 |
+| Follower and sink, two reads (follower_pa) | 0.133 | 0.173 |
 | kT/C of the sample switch (ktc_sample_pa) | 0.080 | 0.084 |
 | kT/C of the clamp (ktc_clamp_pa) | 0.070 | 0.073 |
 | Reset term left after 13 us of settling (reset_residual_pa) | 0.002 | 0.007 |
-| Estimate (in_rms_pa) | 0.829 | 0.825 |
+| Estimate (in_rms_pa) | 0.832 | 0.829 |
 | Reset term without CDS, for reference (reset_full_pa) | 0.832 | 0.794 |
 
 ## Power by block
 
 Each block runs from a supply source of its own at 1.8 V in the power run, with the
 stimulus, loads and power window of the frame bench (the second frame, at zero
-current). The blocks' sum agrees with the frame bench's 17.1 uW within 0.2%.
+current). The blocks' sum agrees with the frame bench's power row within 0.3%.
 
 | Block | Supply current (uA) | Power (uW) | Source |
 |---|---|---|---|
 | tia_ref | 0.223 | 0.401 | schematic |
-| tia_bias | 0.592 | 1.065 | schematic |
+| tia_bias | 0.693 | 1.248 | schematic |
 | tia_core | 6.456 | 11.621 | extracted core |
-| tia_sh, four | 2.000 | 3.600 | schematic |
+| tia_sh, four | 2.020 | 3.635 | schematic |
 | buf_4 line drivers, four | 0.005 | 0.009 | kit cells |
-| tia_seq | 0.240 | 0.432 | kit cells |
-| Total | 9.516 | 17.129 | |
+| tia_seq | 0.415 | 0.747 | kit cells |
+| Total | 9.812 | 17.661 | |
 
 tia_core draws most of the power, because its input devices run at 0.9 uA and its shared
-half is doubled for noise (doc/noise.rst). The line drivers draw little, because each
-of their four lines switches twice a frame. The current of the clock and request inputs comes from
-the bench's sources and is not included.
+half is doubled for noise (doc/noise.rst). tia_bias includes the 100 nA branch of the
+follower sinks' own pmos diode. tia_seq is the flow's netlist, with its clock tree and
+port buffers. The line drivers draw little, because each of their four lines switches
+twice a frame. The current of the clock and request inputs comes from the bench's
+sources and is not included.
 
 ## Area
 
@@ -291,18 +309,18 @@ the bench's sources and is not included.
 |---|---|---|---|---|
 | tia_core | 1 | 30330 | 30330 | drawn (tia_core.area_um2 of the CI run) |
 | tia_ref | 1 | 6874 | 6874 | estimate, area run |
-| tia_bias | 1 | 1171 | 1171 | estimate, area run |
+| tia_bias | 1 | 1300 | 1300 | estimate, area run |
 | tia_sh | 4 | 2719 | 10876 | estimate, area run |
 | buf_4 line drivers | 4 | 7.5 | 30 | the kit's cell area |
-| tia_seq | 1 | @@flow_logic_area_um2@@ | @@flow_logic_area_um2@@ | flow (doc/flow.rst) |
+| tia_seq | 1 | 852.1 | 852.1 | cell area of the flow's 60 um by 60 um die (CI, flow) |
 
 The drawn core covers 9.27 times the sum of its devices' gate area (W L), diffusion
 area (AD plus AS) and MIM plate area. tia_ref, tia_bias and tia_sh are not drawn, so
 each of their areas is an estimate, made as the same sum over the block's devices in
 ip/*.spice times that factor. The estimate carries the core's density, with its matched
 arrays and shielded summing nodes, and the drawn blocks can come out smaller or larger.
-The macro then covers about 49300 um2 with the line drivers, plus the sequencer's
-@@flow_logic_area_um2@@ um2.
+The analog blocks and the line drivers then cover about 49400 um2, and the sequencer
+adds its cells as in the table.
 
 ![Layout of tia_core](tia_core_layout.png)
 
@@ -314,14 +332,15 @@ layout-png`.
 ![Sampled outputs of the four channels at tt](frame.png)
 
 The four outputs over three frames, the third with 40, 100, 170 and 240 pA on channels
-1 to 4 (extracted core, tt, benches/frame.sp, frame plot run, plotted by
+1 to 4, stepped inside its reset (extracted core, tt, benches/frame.sp, frame plot run, plotted by
 tools/plot_frame.py). The dotted lines mark the clamp and held reads of the second and
 third frames.
 
 ![Replay of a spike train by the real-number model](replay.png)
 
-The real-number model's replay of a one-second train of @@replay_spikes@@ amperometric
-spikes, each with a foot and an exponential decay (model, parameters from the block
-simulations at @@replay_corner@@, `make replay`). The recovered charge of a spike differs
-from its injected charge by at most @@replay_charge_error_max_pct@@%, and by
-@@replay_charge_error_mean_pct@@% on average (doc/model.rst).
+The real-number model's replay of a one-second train of 26 amperometric spikes on the
+four channels, each with a foot and an exponential decay, with 0.829 pA rms of noise
+(model, parameters from the model bench at tt on the extracted core, replay run). The
+recovered charge of a spike differs from its injected charge by at most 14.5%, and by
++0.56% on average. The largest errors belong to the small, slow spikes of channel 4,
+whose charge is comparable to the noise integrated over their frames (doc/model.rst).
