@@ -263,7 +263,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        the droop over the hold time. The sample switch keeps its short channel.
      - hold_droop and hold_droop_low_supply (the project's 0.1 mV): 0.0015 mV at tt,
        0.0001 mV at slow, 0.0088 mV at fast and 0.0020 mV at fast with vdd = 1.62 V.
-       output_hold (the project's 0.2 mV) holds the whole valid time, +102.5 to
+       output_hold (the project's 0.2 mV) covers the whole valid time, +102.5 to
        +108.5 us, through the next reset: 0.0137, 0.0094 and 0.0147 mV at full scale
        (gain, extracted core).
    * - R23

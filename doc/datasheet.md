@@ -11,8 +11,8 @@ has no trim, so every figure is untrimmed.
 The OTA and the four integrators (tia_core) are drawn in Magic by layout/tia_core.tcl
 and simulated from their extraction (capacitance only). tia_ref, tia_bias and tia_sh
 are simulated as schematics with junction areas and estimated wire loads. The sequencer
-tia_seq is placed and routed from rtl/tia_seq.sv by the stock OpenROAD flow (doc/flow.rst),
-and its final netlist is simulated on the kit's standard-cell SPICE.
+tia_seq is placed and routed from rtl/tia_seq.sv by the stock OpenROAD flow
+(doc/flow.rst), and its final netlist is simulated on the kit's standard-cell SPICE.
 
 ## Block diagram
 
@@ -246,10 +246,12 @@ reading time (+105 us, tt), which cancelled the integrators' error at that insta
 Two channels overranged at once take more current from the shared tail than the shared
 half's folding source can give, so the shared mirror and every output sink starve, and
 the other two channels lose most of their readings in that frame (two_high_pct). The
-frame after them reads within 0.80% at every corner (recovery_two_pct). Over 10 mismatch samples at tt, run on the earlier
-follower bias, the other channels moved by 0.90 to 2.45% with one channel overranged,
-and the frame after read up to 20% off (mismatch run), because each live input's offset
-changes with the share of the tail that it carries.
+frame after them reads within 0.80% at every corner (recovery_two_pct).
+
+Over 10 mismatch samples at tt, run on the earlier follower bias, the other channels
+moved by 0.90 to 2.45% with one channel overranged, and the frame after read up to 20%
+off (mismatch run), because each live input's offset changes with the share of the tail
+that it carries.
 
 The overranged channel's own reading saturates and then folds back. In a scratch
 waveform run at tt on the schematic of the core before its repairs, 2.5 nA read about
@@ -332,9 +334,9 @@ layout-png`.
 ![Sampled outputs of the four channels at tt](frame.png)
 
 The four outputs over three frames, the third with 40, 100, 170 and 240 pA on channels
-1 to 4, stepped inside its reset (extracted core, tt, benches/frame.sp, frame plot run, plotted by
-tools/plot_frame.py). The dotted lines mark the clamp and held reads of the second and
-third frames.
+1 to 4, stepped inside its reset (extracted core, tt, benches/frame.sp, frame plot run,
+plotted by tools/plot_frame.py). The dotted lines mark the clamp and held reads of the
+second and third frames.
 
 ![Replay of a spike train by the real-number model](replay.png)
 
@@ -343,4 +345,5 @@ four channels, each with a foot and an exponential decay, with 0.829 pA rms of n
 (model, parameters from the model bench at tt on the extracted core, replay run). The
 recovered charge of a spike differs from its injected charge by at most 14.5%, and by
 +0.56% on average. The largest errors belong to the small, slow spikes of channel 4,
-whose charge is comparable to the noise integrated over their frames (doc/model.rst).
+each of which carries 13.7 fC against about 2.1 fC rms of noise over the frames that it
+spans (doc/model.rst).
