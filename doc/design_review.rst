@@ -7,7 +7,7 @@ was reviewed once it signed off (R20 to R27). The table
 keeps every finding with its severity, the fix and the bench or run that covers it.
 Unless a row says otherwise, its figures come from the runs of
 `signoff run signoff/dipico_tia.toml` and `signoff run signoff/tia_core.toml` that the
-clean-clone .ci/run made on commit 6c3f500, with the drawn core extracted and the other blocks as schematics. The stability
+clean-clone .ci/run made on commit ad5ecd2, with the drawn core extracted and the other blocks as schematics. The stability
 bench uses the schematic halves, and the startup bench only tia_ref and tia_bias.
 
 .. list-table::
@@ -49,7 +49,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - The hold capacitor tracks int from +8.5 to +100.5 us, and its charge sharing
        settles while the clamp holds the follower side.
      - frame, function_typical. The first frame after two zero frames reads
-       1.932 to 1.947 mV/pA at tt, an error of 3.39%.
+       1.932 to 1.947 mV/pA at tt, an error of 3.38%.
    * - R5
      - ngspice's default gmin of 1e-12 S adds 0.8 pA at the summing node.
      - moderate
@@ -145,10 +145,11 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        side, dipico_tia.toml with one worker over the cores so that the layout fault
        runs its three corners at once.
      - tools/ci_times.py prints every bench's time and their sum after each
-       configuration in .ci/run. The clean-clone run of 6c3f500 took 1207 s on 8
-       cores, with 4528 s of bench time in 67 runs for dipico_tia.toml (4984 to
-       8342 s in the nine runs before R25). The frame runs are the longest, 664 to
-       806 s.
+       configuration in .ci/run. The clean-clone run of ad5ecd2 took 635 s on 8
+       cores, with 2432 s of bench time in 67 runs for dipico_tia.toml (4984 to
+       8342 s in the nine runs before R25). The frame runs are the longest, 340 to
+       365 s. The run before it, on 6c3f500, took 1207 s, and its frame runs 664 to
+       806 s, until four delay cells left the sequencer (doc/failures.rst).
    * - R12
      - The noise estimate was 0.946 pA against the 1 pA limit, with 0.88 pA from the
        integrating loop.
@@ -158,7 +159,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        R21), and the inputs carry 0.9 uA. doc/noise.rst keeps the trade.
      - noise on the extracted core. 0.832 pA at tt and 0.829 pA at slow (loop term
        0.729 and 0.710 pA), above the plan's 0.8 pA since the input devices were
-       shortened (R20). Power is 17.6 uW at tt.
+       shortened (R20). Power is 17.7 uW at tt.
    * - R13
      - signoff looks for subcircuits only in a cell's own files, so tia_core as a
        listed cell could not be read once it had a layout.
@@ -281,7 +282,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - moderate
      - The crosstalk and linearity benches start their transient from zero with uic,
        as the overrange bench does.
-     - The sign-off run of 6c3f500 prints no note of a transient operating point.
+     - The sign-off run of ad5ecd2 prints no note of a transient operating point.
    * - R25
      - The four psr_10k runs of a corner simulated the same four rippled transients.
      - moderate

@@ -814,10 +814,12 @@ Frame bench slowed by the flow's netlist
 
 The first clean-clone run with the sequencer from the stock flow took 1207 s, over its
 20 minutes on 8 cores, and the frame bench alone 664 to 806 s a corner against about
-450 s before. Its 67 cells carried four dlygate4sd3 and seven clkdlybuf4s15 from hold
-repair and three clkbuf_8 of the clock tree, and the transient ran at 25.3 time steps
-per second at tt against 36.5. A hold margin of 0.05 ns in place of 0.2 ns leaves out
+450 s before. Its 67 cells carried four dlygate4sd3 from hold repair, seven
+clkdlybuf4s15 as port buffers and three clkbuf_8 of the clock tree, and the transient
+ran at 25.3 time steps per second at tt against 36.5. A hold margin of 0.05 ns in place of 0.2 ns leaves out
 the four dlygate4sd3 (63 cells, hold slack 0.114 ns at fast and 0.562 ns at slow), and
 the frame bench's largest step is now 0.2 us. Runs of `signoff sim ... frame` at the
 three corners at once then took 387 s (tt), 400 s (slow) and 342 s (fast), with every
-window at 80.000 us and the conversion error at 3.38%, 16.41% and 13.55%.
+window at 80.000 us and the conversion error at 3.38%, 16.41% and 13.55%. The
+clean-clone run of ad5ecd2 then took 635 s, with frame runs of 340 to 365 s and 50.2
+time steps per second at tt.

@@ -59,12 +59,12 @@ DRC errors, the nets that break the antenna rule and every signal net without wi
 It reuses the flow's results when the flow's make finds them up to date, and fails
 without printing a figure when they are missing or a report cannot be read.
 
-The figures below are from the flow bench of the clean-clone CI run of commit 6c3f500
+The figures below are from the flow bench of the clean-clone CI run of commit ad5ecd2
 (its command.log), in which flow_violations, flow_slack_slow, flow_slack_fast and
-flow_derate were all met. `make all` on commit 3f76b84 placed the same cells, and
-the flow bench on its layout gave the same figures. The
-worst paths were read from that layout's final timing report (6_finish.rpt) and from
-the runs on commit d1b5dee.
+flow_derate were all met. The hold margin was 0.2 ns until commit 8d2a077 and is now
+0.05 ns, which leaves out four dlygate4sd3 (doc/failures.rst). The worst paths were
+read from the final timing reports (6_finish.rpt) of the runs on commits 3f76b84 and
+d1b5dee, with the hold margin of 0.2 ns, and their slack is not repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -74,21 +74,21 @@ the runs on commit d1b5dee.
    * - Violations after detailed routing
      - 0
    * - Worst slack at slow
-     - 0.938 ns (hold, rst_sync to smp)
+     - 0.562 ns (hold)
    * - Worst slack at fast
-     - 0.213 ns (hold, rst_sync to smp)
+     - 0.114 ns (hold)
    * - Worst setup slack at slow and fast
      - 98.79 ns and 99.62 ns (phi_smp to its first flop, against the 100 ns bound)
    * - Derate
      - 5%
    * - Cell area
-     - 852.1 um2, of which 37.5 um2 are tap cells
+     - 812.0 um2, of which 37.5 um2 are tap cells
    * - Cells
-     - 97, of which 30 are tap cells
+     - 93, of which 30 are tap cells
    * - Die area
      - 3600 um2
    * - Flow wall time
-     - 74 s in the CI run and 80 s in `make all` on commit 3f76b84, each with 4 threads
+     - 47 s in the clean-clone CI run of commit ad5ecd2, with 4 threads
 
 .. list-table::
    :header-rows: 1
@@ -102,14 +102,11 @@ the runs on commit d1b5dee.
    * - clkbuf_8, clkinv_1
      - 3, 1
      - clock tree and its dummy load
-   * - dlygate4sd3_1
-     - 4
-     - hold delay between the synchroniser stages
    * - clkdlybuf4s15_1, buf_4
      - 7, 1
      - port buffers and the reset fan-out
    * - others
-     - 34
+     - 35
      - counter and output logic
 
 Logic SPICE

@@ -103,7 +103,7 @@ specification's 3%. The bench exits non-zero when a simulation fails or a readin
 missing or cannot be parsed.
 
 The figures below come from the model bench of the clean-clone CI run of commit
-6c3f500 (its command.log at tt, slow and fast). tia_core is the extracted core
+ad5ecd2 (its command.log at tt, slow and fast). tia_core is the extracted core
 (capacitance only) and the other blocks are schematics. The four tia_sh of the
 schematic are equal, so the hold's two figures apply to every channel.
 
@@ -134,7 +134,7 @@ Spike replay
 model/replay.py replays one second (10000 frames) of amperometric spikes on all four
 channels through the model in Icarus (model/tb_replay.sv), with seeded noise of
 0.829 pA rms input-referred. That is the noise estimate at tt on the extracted core of
-commit 9654812, and the CI run of commit 6c3f500 gives 0.832 pA.
+commit 9654812, and the CI run of commit ad5ecd2 gives 0.832 pA.
 Each spike has a foot, a linear rise and an exponential decay, and its current is
 applied in 5 us steps taken at their midpoints. The figures are typed in from "High-Density
 Neurochemical Microelectrode Array to Monitor Neurotransmitter Secretion":
@@ -167,7 +167,7 @@ channel's gain from the model's parameters and multiplied by the 100 us frame. T
 figures are from the model with the parameters of the extracted core at tt, in the
 `make replay` run on commit 3f76b84, which first runs ``signoff sim
 signoff/dipico_tia.toml model --corner tt --out build/sim_model_tt`` (seed 1). The model
-bench of the CI run of commit 6c3f500 prints the same figures at tt.
+bench of the CI run of commit ad5ecd2 prints the same figures at tt.
 
 =============  ======  ======================  ==========  ===========
 Channels       Spikes  Charge injected (fC)    Mean error  Worst error
@@ -200,7 +200,7 @@ before +102.5 us (out3 at +102.4 us of its driven frame was 0.847 V at tt, where
 model holds 0.784 V). Those figures and the gain bench's, which misses gain_min with the
 fault as well (-0.550 mV/pA at tt), come from a patched copy of commit 76ae2c8, and the
 function rows were not run on it. The table below is from the fault check of the CI run
-of commit 6c3f500, which caught the fault on spec:model_gain at every corner.
+of commit ad5ecd2, which caught the fault on spec:model_gain at every corner.
 
 ==============================  ========  ========  ========
 Figure (model bench, fault)     tt        slow      fast

@@ -30,7 +30,7 @@ factor F of the OTA and the load C_L,eff (C_L with the clamped hold capacitor).
 The first cut and the levers below were simulated on the schematic, with estimated
 wire loads and junction areas, by ``signoff sim signoff/dipico_tia.toml BENCH --corner
 CORNER`` run from the project's root. The "Now" columns of the budget come from the
-noise bench of the clean-clone CI run of commit 6c3f500, on the extracted core with the
+noise bench of the clean-clone CI run of commit ad5ecd2, on the extracted core with the
 other blocks as schematics.
 
 Noise budget
@@ -264,7 +264,7 @@ for robustness. The input devices went from 10 um by 4 um to 4 um by 1.5 um at t
 W/L, which leaves their thermal noise as it was but raises their 1/f noise, and C_L went
 from 1.26 pF to 1.0 pF. The smaller gates also took C_sum from 1.226 pF to 1.069 pF,
 which raises beta. The clean-clone `signoff run signoff/dipico_tia.toml` of commit
-6c3f500 gives 0.832 pA at tt and 0.829 pA at slow, with a loop term of 0.729 and
+ad5ecd2 gives 0.832 pA at tt and 0.829 pA at slow, with a loop term of 0.729 and
 0.710 pA and an in-band term of 0.363 and 0.376 pA. The 150 fF plate capacitor took the
 sample switch's kT/C term from 0.136 to 0.080 pA at tt. Biasing the follower sinks from
 a diode of their own raised the follower term from 0.110 to 0.133 pA at tt, and the

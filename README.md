@@ -27,7 +27,7 @@ and sample phases from a 1 MHz clock. The OTA and the four integrators (tia_core
 ## Results
 
 The figures come from the runs of `signoff run signoff/tia_core.toml` and `signoff run
-signoff/dipico_tia.toml` that the clean-clone .ci/run made on commit 6c3f500, the model
+signoff/dipico_tia.toml` that the clean-clone .ci/run made on commit ad5ecd2, the model
 and flow benches included. Rows on the extracted core simulate tia_core from its drawn
 layout (capacitance only) with the other blocks as schematics, which carry junction
 areas and estimated wire loads. In that run tia_core.toml ended in SIGNOFF PASS, and
@@ -37,8 +37,8 @@ the first table are the specification's.
 
 | Row | Limit | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
-| function_typical | at most 5% | 3.39% | tt | extracted core | frame |
-| function | at most 20% | 16.4% | worst of three, slow (fast 13.6%) | extracted core | frame |
+| function_typical | at most 5% | 3.38% | tt | extracted core | frame |
+| function | at most 20% | 16.4% | worst of three, slow (fast 13.5%) | extracted core | frame |
 | gain_min | at least 1.6 mV/pA | 1.681 mV/pA | slow | extracted core | gain |
 | gain_max | at most 2.4 mV/pA | 2.273 mV/pA | fast (tt 1.948 mV/pA) | extracted core | gain |
 | crosstalk | at most 0.5% | 0.066% | fast (tt 0.063%, slow 0.053%) | extracted core | crosstalk |
@@ -47,7 +47,7 @@ the first table are the specification's.
 | leakage | at most 1 pA | 0.240 pA | fast | extracted core | leakage |
 | offset_ch1 to offset_ch4 | sigma at most 5 mV | 1.96 to 2.17 mV | tt, 30 samples | extracted core | offset |
 | noise (estimate) | at most 1 pA rms | 0.832 pA rms | tt (slow 0.829) | extracted core | noise |
-| power | at most 20 uW | 17.6 uW | tt | extracted core | frame |
+| power | at most 20 uW | 17.7 uW | tt | extracted core | frame |
 | stability_reset | at least 60 deg | 70.7 deg | slow | schematic | stability |
 | stability_integrate | at least 60 deg | 89.2 deg | tt | schematic | stability |
 | core_stability | at least 60 deg | 69.4 deg | slow | extracted core | core |
@@ -57,7 +57,7 @@ the first table are the specification's.
 | model_gain | at most 3% | 0.042% | slow (tt 0.0012%, fast 0.0023%) | model against extracted core | model |
 | logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | RTL and gate netlist | Icarus | logic |
 | flow_violations | 0 | 0 | sky130hd | flow | flow |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.938 ns, 0.213 ns | slow, fast, 5% derate | flow | flow |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.562 ns, 0.114 ns | slow, fast, 5% derate | flow | flow |
 | flow_derate | at least 5% | 5% | | flow | flow |
 
 The project's configuration adds the rows below, whose limits are the project's.
@@ -79,7 +79,7 @@ moved the follower bias and masked the error at the reading time. The follower s
 have a bias of their own, and the error shows in full. With two channels at 2.5 nA the
 other two lose 73 to 80% of their readings (two_high_pct).
 
-Of the 17.7 uW at tt in the power run of commit 3f76b84, tia_core draws 11.6 uW, the
+Of the 17.7 uW at tt in the power run of commit ad5ecd2, tia_core draws 11.6 uW, the
 four sample-and-holds 3.6 uW, tia_bias 1.2 uW, tia_seq 0.75 uW and tia_ref 0.40 uW
 (`make power`, extracted core and schematics). The blocks that are not drawn are
 estimated at 19050 um2 from their devices (`make area`). doc/datasheet.md gives these

@@ -116,14 +116,15 @@ allow.
 
 Each figure below names its run from this table. Unless a row says otherwise it comes
 from the CI run, with tia_core simulated from its extracted netlist and the other blocks
-as schematics. Commit 3f76b84 has the circuits of commit 6c3f500.
+as schematics. Commit 3f76b84 has the analog circuits of commit ad5ecd2, whose sequencer
+netlist has four fewer delay cells (doc/flow.rst).
 
 | Run | Command | Circuits of |
 |---|---|---|
-| CI | `signoff run signoff/dipico_tia.toml` and `signoff run signoff/tia_core.toml`, made by the clean-clone .ci/run, with the model and flow benches (doc/model.rst, doc/flow.rst) | commit 6c3f500 |
-| power | `make power`, which runs `signoff sim benches/power.toml power --corner tt` | commit 3f76b84 |
+| CI | `signoff run signoff/dipico_tia.toml` and `signoff run signoff/tia_core.toml`, made by the clean-clone .ci/run, with the model and flow benches (doc/model.rst, doc/flow.rst) | commit ad5ecd2 |
+| power | `make power`, which runs `signoff sim benches/power.toml power --corner tt` | commit ad5ecd2 |
 | transfer | `make transfer-png`, which runs the linearity bench at tt | commit 3f76b84 |
-| frame plot | `make frame-png`, which runs the frame bench at tt | commit 3f76b84 |
+| frame plot | `make frame-png`, which runs the frame bench at tt | commit ad5ecd2 |
 | area | `make area`, tools/block_area.py on ip/*.spice | commit 3f76b84 |
 | replay | `make replay`, the model bench at tt and then model/replay.py (doc/model.rst) | commit 3f76b84 |
 | mismatch | `make mismatch`, 10 fixed-seed samples at tt (doc/mismatch.rst) | commit 9654812 |
@@ -141,8 +142,8 @@ The limits of this table are the specification's.
 
 | Row | Limit | Result | Where | Source | Run, bench |
 |---|---|---|---|---|---|
-| function_typical | at most 5% | 3.39% | tt | extracted core | CI, frame |
-| function | at most 20% | 16.4% | worst of three, slow (tt 3.39%, fast 13.6%) | extracted core | CI, frame |
+| function_typical | at most 5% | 3.38% | tt | extracted core | CI, frame |
+| function | at most 20% | 16.4% | worst of three, slow (tt 3.38%, fast 13.5%) | extracted core | CI, frame |
 | gain_min | at least 1.6 mV/pA | 1.681 mV/pA | slow | extracted core | CI, gain |
 | gain_max | at most 2.4 mV/pA | 2.273 mV/pA | fast (tt 1.948 mV/pA) | extracted core | CI, gain |
 | crosstalk | at most 0.5% | 0.066% | fast (tt 0.063%, slow 0.053%) | extracted core | CI, crosstalk |
@@ -151,7 +152,7 @@ The limits of this table are the specification's.
 | leakage | at most 1 pA | 0.240 pA | fast | extracted core | CI, leakage |
 | offset_ch1 to offset_ch4 | sigma at most 5 mV | 1.96 to 2.17 mV | tt, 30 samples | extracted core | CI, offset |
 | noise (estimate) | at most 1 pA rms | 0.832 pA rms | tt (slow 0.829) | extracted core | CI, noise |
-| power | at most 20 uW | 17.6 uW | tt (slow 12.4 uW, fast 25.7 uW) | extracted core | CI, frame |
+| power | at most 20 uW | 17.7 uW | tt (slow 12.0 uW, fast 25.8 uW) | extracted core | CI, frame |
 | stability_reset | at least 60 deg | 70.7 deg | slow (tt 77.0, fast 76.8) | schematic | CI, stability |
 | stability_integrate | at least 60 deg | 89.2 deg | tt | schematic | CI, stability |
 | core_stability | at least 60 deg | 69.4 deg | slow, reset (tt 74.0, fast 73.3) | extracted core | CI, core |
@@ -161,8 +162,8 @@ The limits of this table are the specification's.
 | model_gain | at most 3% | 0.042% | slow (tt 0.0012%, fast 0.0023%) | model against extracted core | CI, model |
 | logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | RTL and gate netlist | Icarus | CI, logic |
 | flow_violations | 0 | 0 | sky130hd | flow | CI, flow |
-| flow_slack_slow | at least 0 ns | 0.938 ns | slow, 5% derate | flow | CI, flow |
-| flow_slack_fast | at least 0 ns | 0.213 ns | fast, 5% derate | flow | CI, flow |
+| flow_slack_slow | at least 0 ns | 0.562 ns | slow, 5% derate | flow | CI, flow |
+| flow_slack_fast | at least 0 ns | 0.114 ns | fast, 5% derate | flow | CI, flow |
 | flow_derate | at least 5% | 5% | | flow | CI, flow |
 
 The project's configuration adds rows for the zero-current level, overrange and hold,
@@ -295,8 +296,8 @@ current). The blocks' sum agrees with the frame bench's power row within 0.3%.
 | tia_core | 6.456 | 11.621 | extracted core |
 | tia_sh, four | 2.020 | 3.635 | schematic |
 | buf_4 line drivers, four | 0.005 | 0.009 | kit cells |
-| tia_seq | 0.415 | 0.747 | kit cells |
-| Total | 9.812 | 17.661 | |
+| tia_seq | 0.414 | 0.745 | kit cells |
+| Total | 9.811 | 17.660 | |
 
 tia_core draws most of the power, because its input devices run at 0.9 uA and its shared
 half is doubled for noise (doc/noise.rst). tia_bias includes the 100 nA branch of the
@@ -314,7 +315,7 @@ sources and is not included.
 | tia_bias | 1 | 1300 | 1300 | estimate, area run |
 | tia_sh | 4 | 2719 | 10876 | estimate, area run |
 | buf_4 line drivers | 4 | 7.5 | 30 | the kit's cell area |
-| tia_seq | 1 | 852.1 | 852.1 | cell area of the flow's 60 um by 60 um die (CI, flow) |
+| tia_seq | 1 | 812.0 | 812.0 | cell area of the flow's 60 um by 60 um die (CI, flow) |
 
 The drawn core covers 9.27 times the sum of its devices' gate area (W L), diffusion
 area (AD plus AS) and MIM plate area. tia_ref, tia_bias and tia_sh are not drawn, so
