@@ -239,9 +239,8 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        0.65% were masked by the next reset moving the follower bias. The shared mirror
        keeps 31%, 36% and 26% of its current with one input cut off (stability,
        mirror_cut_pct). Two channels at 2.5 nA take 73 to 80% off the other readings
-       (two_high_pct). Over 10 mismatch samples at tt, on the earlier follower bias, one
-       channel moved the others by 0.90 to 2.45% (doc/mismatch.rst), which stays open in
-       signoff/pending.
+       (two_high_pct). Over 10 mismatch samples at tt one channel moved the others by 0.68
+       to 3.35% (doc/mismatch.rst), which stays open in signoff/pending.
    * - R21
      - The clamp released 10 us after the reset opened, which left 2.5 to 4.8% of the
        start step, so the zero-current frame read -10.9 mV at tt and the frame after a

@@ -96,8 +96,8 @@ the design stay open.
 | overrange_one | one channel at 2.5 nA moves every other channel by 1.09% at tt, 1.12% at slow and 1.72% at fast, against the project's 1%, after four recorded attempts. Inputs small enough to meet it put the noise estimate over the specification's 1 pA, and a per-channel overload reset is the remaining lever (doc/failures.rst) |
 | clock_edges | with 2 ns clock edges the frame bench on the flow's netlist reads windows of 75 to 83 us, for a cause that is not settled, so the benches and the datasheet keep 0.2 ns edges (doc/failures.rst) |
 | noise_plan | the noise estimate on the extracted core is about 0.83 pA at tt and slow, under the specification's 1 pA but over the plan's 0.8 pA (doc/noise.rst) |
-| overrange_mismatch | over 10 mismatch samples at tt, run on the earlier follower bias and not repeated, one overranged channel moved the others by 0.90 to 2.45%, against the project's 1% (doc/mismatch.rst) |
-| zero_level_mismatch | the zero-current level reached 5.45 mV over 10 mismatch samples at tt, run on the earlier follower bias, against the project's 4 mV (doc/mismatch.rst) |
+| overrange_mismatch | over 10 mismatch samples at tt one overranged channel moves the others by 0.68 to 3.35%, against the project's 1%, and the overranged channel's next frame reads up to 42.7% off (doc/mismatch.rst) |
+| zero_level_mismatch | the zero-current level reaches 4.53 mV over 10 mismatch samples at tt, against the project's 4 mV (doc/mismatch.rst) |
 
 The stretch row noise_stretch is missed as well, and it gates nothing.
 

@@ -127,12 +127,13 @@ netlist has four fewer delay cells (doc/flow.rst).
 | frame plot | `make frame-png`, which runs the frame bench at tt | commit ad5ecd2 |
 | area | `make area`, tools/block_area.py on ip/*.spice | commit 3f76b84 |
 | replay | `make replay`, the model bench at tt and then model/replay.py (doc/model.rst) | commit 3f76b84 |
-| mismatch | `make mismatch`, 10 fixed-seed samples at tt (doc/mismatch.rst) | commit 9654812 |
+| mismatch | `make mismatch`, 10 fixed-seed samples at tt (doc/mismatch.rst) | commit 2fdd25a |
 | crossings | `make crossings` (doc/crossings.rst) | commit 9654812 |
 | settling | a scratch copy of the gain bench that saved the outputs, zero current | commit 9654812 |
 
-The mismatch, crossings and settling runs predate the follower bias of its own and the
-current steps inside the reset, and they were not repeated. The stability rows use the
+Commit 2fdd25a has the circuits of commit ad5ecd2. The crossings and settling runs
+predate the follower bias of its own and the current steps inside the reset, and they
+were not repeated. The stability rows use the
 schematic halves, because their probe needs the input gates on a node of their own.
 core_stability repeats them on the extracted core.
 
@@ -210,7 +211,7 @@ core, CI). In the settling run at tt about 1.6 mV of it was the charge of the sa
 switch opening onto the 150 fF plate at the fall of smp, and most of the rest was
 settling left at the clamp release. The level cancels in any reading taken against a
 zero-current frame of the same channel. Over 10 mismatch samples at tt it ranged from
-2.42 to 5.45 mV (mismatch run).
+2.63 to 4.53 mV (mismatch run).
 
 ## Hold
 
@@ -249,10 +250,10 @@ half's folding source can give, so the shared mirror and every output sink starv
 the other two channels lose most of their readings in that frame (two_high_pct). The
 frame after them reads within 0.80% at every corner (recovery_two_pct).
 
-Over 10 mismatch samples at tt, run on the earlier follower bias, the other channels
-moved by 0.90 to 2.45% with one channel overranged, and the frame after read up to 20%
-off (mismatch run), because each live input's offset changes with the share of the tail
-that it carries.
+Over 10 mismatch samples at tt the other channels moved by 0.68 to 3.35% with one
+channel overranged, because each live input's offset changes with the share of the tail
+that it carries. In the frame after, the overranged channel itself read up to 42.7% off
+in the worst sample, and the other channels stayed within 0.24% (mismatch run).
 
 The overranged channel's own reading saturates and then folds back. In a scratch
 waveform run at tt on the schematic of the core before its repairs, 2.5 nA read about
