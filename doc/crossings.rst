@@ -38,8 +38,10 @@ benches startup, stability, sh, gain, leakage and noise, and keeps every log in
 build/crossings/. The figures below are from that run on the repaired core (shorter
 input devices, 150 fF plate capacitor, 1.0 pF load, clamp released at +20.5 us). gain,
 leakage and noise simulate the extracted core with the other blocks as schematics.
-The figures are from commit 9654812, before the follower sinks had a bias of their own
-and before the electrode currents stepped inside the reset, and they were not rerun.
+The figures are from that run on commit 3fad41e, whose circuits are those of commit
+ad5ecd2, with the follower sinks on a bias of their own. The gain bench exits 1 at
+slow_passives_low, because signoff sim prints every row at the corner it is given and
+zero_level_typical (the project's 4 mV, held at tt only) reads 4.87 mV there.
 stability uses the schematic halves, and startup and sh use only their own blocks. The
 sh bench runs its droop row at the corner's supply and again at 1.62 V.
 
@@ -54,7 +56,7 @@ Results
      - slow_passives_low
      - fast_passives_high
    * - startup.settle_us (at most 100)
-     - 18.8
+     - 19.1
      - 28.5
      - 17.5
    * - reference current (nA)
@@ -78,13 +80,13 @@ Results
      - 35.8
      - 26.3
    * - gain (mV/pA, 1.6 to 2.4)
-     - 2.262
-     - 2.266
+     - 2.263
+     - 2.265
      - 1.686
    * - gain.zero_max_mv (the project's 6 mV)
-     - 1.68
-     - 4.85
-     - 3.53
+     - 1.90
+     - 4.87
+     - 3.69
    * - leakage.leak_pa (at most 1)
      - 0.233
      - 0.006
@@ -94,9 +96,9 @@ Results
      - 1.180
      - 0.996
    * - noise.in_rms_pa (at most 1, stated at tt and slow)
-     - 0.835
-     - 0.789
-     - 0.879
+     - 0.838
+     - 0.791
+     - 0.884
    * - noise.k_asf (follower and hold)
      - 0.969
      - 0.970
@@ -111,7 +113,7 @@ At fast_low_supply the open-loop gain at the highest full-scale level (int at
 1.18 V) falls to 58.3 dB. The folding sources run at about 0.24 V of saturation
 voltage, and at 1.62 V the top of the swing leaves them little room. The figure is
 recorded and not limited, because the rows that it stands for hold there: the gain is
-2.262 mV/pA, 0.4% below the fast corner's. A linearity run at this crossing gave
+2.263 mV/pA, 0.4% below the fast corner's. A linearity run at this crossing gave
 0.088% of full scale on the core before the repairs (doc/noise.rst), and linearity was
 not run at the crossings on the repaired core. The noise estimate at the crossings
 is 0.79 to 0.88 pA, with the follower gain at 0.969 to 0.974, now that the noise bench

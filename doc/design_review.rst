@@ -273,7 +273,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
      - A noiseless resistor (noisy=0) from each follower gate to vcm sets the
        operating point, with an ac value of 1e18 Ohm so that ac and noise see the gate
        open. The bench fails if the gate is more than 1 mV from vcm.
-     - noise at the crossings (doc/crossings.rst): 0.835 pA at fast_low_supply with a
+     - noise at the crossings (doc/crossings.rst): 0.838 pA at fast_low_supply with a
        follower gain of 0.969.
    * - R24
      - The crosstalk bench's operating point converged only through ngspice's

@@ -128,12 +128,12 @@ netlist has four fewer delay cells (doc/flow.rst).
 | area | `make area`, tools/block_area.py on ip/*.spice | commit 3f76b84 |
 | replay | `make replay`, the model bench at tt and then model/replay.py (doc/model.rst) | commit 3f76b84 |
 | mismatch | `make mismatch`, 10 fixed-seed samples at tt (doc/mismatch.rst) | commit 2fdd25a |
-| crossings | `make crossings` (doc/crossings.rst) | commit 9654812 |
+| crossings | `make crossings` (doc/crossings.rst) | commit 3fad41e |
 | settling | a scratch copy of the gain bench that saved the outputs, zero current | commit 9654812 |
 
-Commit 2fdd25a has the circuits of commit ad5ecd2. The crossings and settling runs
-predate the follower bias of its own and the current steps inside the reset, and they
-were not repeated. The stability rows use the
+Commits 2fdd25a and 3fad41e have the circuits of commit ad5ecd2. The settling run
+predates the follower bias of its own and the current steps inside the reset, and it
+was not repeated. The stability rows use the
 schematic halves, because their probe needs the input gates on a node of their own.
 core_stability repeats them on the extracted core.
 
