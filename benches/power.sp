@@ -32,8 +32,8 @@ Rphs phs_src phi_smp 1k
 
 * analog blocks
 XREF vdd_ref 0 iref tia_ref
-XBIAS vdd_bias 0 iref vbn vbnc vbp vbpc vbc vbsf tia_bias
-XCORE vdd_core 0 vcm el1 el2 el3 el4 int1 int2 int3 int4 rst mid vbn vbnc vbp vbpc vbc tia_core
+XBIAS vdd_bias 0 iref vbn vbnc vbp vbpc vbc vbsf vbo tia_bias
+XCORE vdd_core 0 vcm el1 el2 el3 el4 int1 int2 int3 int4 rst rst rst rst rst mid mid mid mid vbn vbnc vbp vbpc vbc tia_core
 XSH1 int1 out1 vcm smp cds vbsf vdd_sh 0 tia_sh
 XSH2 int2 out2 vcm smp cds vbsf vdd_sh 0 tia_sh
 XSH3 int3 out3 vcm smp cds vbsf vdd_sh 0 tia_sh

@@ -23,12 +23,12 @@ Vcds cds_src 0 {vdd}
 Rcds cds_src cds 1k
 
 XREF vdd 0 iref tia_ref
-XBIAS vdd 0 iref vbn vbnc vbp vbpc vbc vbsf tia_bias
+XBIAS vdd 0 iref vbn vbnc vbp vbpc vbc vbsf vbo tia_bias
 XOTA vdd 0 vcm inn1 el2 el3 el4 int1 int2 int3 int4 vbn vbnc vbp vbpc vbc tia_ota
-XI1 el1 int1 vcm rst mid vdd 0 tia_int
-XI2 el2 int2 vcm rst mid vdd 0 tia_int
-XI3 el3 int3 vcm rst mid vdd 0 tia_int
-XI4 el4 int4 vcm rst mid vdd 0 tia_int
+XI1 el1 int1 vcm rst rst mid vdd 0 tia_int
+XI2 el2 int2 vcm rst rst mid vdd 0 tia_int
+XI3 el3 int3 vcm rst rst mid vdd 0 tia_int
+XI4 el4 int4 vcm rst rst mid vdd 0 tia_int
 XSH1 int1 out1 vcm smp cds vbsf vdd 0 tia_sh
 XSH2 int2 out2 vcm smp cds vbsf vdd 0 tia_sh
 XSH3 int3 out3 vcm smp cds vbsf vdd 0 tia_sh

@@ -7,12 +7,12 @@ Va sa 0 pwl(0 0 {tra} {vdd})
 Ra sa vdda 1
 Xa vdda 0 ia tia_ref
 Vma ia la 0
-XBa vdda 0 la vbna vbnca vbpa vbpca vbca vbsfa tia_bias
+XBa vdda 0 la vbna vbnca vbpa vbpca vbca vbsfa vboa tia_bias
 Vb sb 0 pwl(0 0 {trb} {vdd})
 Rb sb vddb 1
 Xb vddb 0 ib tia_ref
 Vmb ib lb 0
-XBb vddb 0 lb vbnb vbncb vbpb vbpcb vbcb vbsfb tia_bias
+XBb vddb 0 lb vbnb vbncb vbpb vbpcb vbcb vbsfb vbob tia_bias
 .control
 set num_threads=1
 save i(Va) i(Vb) i(Vma) i(Vmb) @m.xa.xms1.msky130_fd_pr__nfet_01v8[id] @m.xb.xms1.msky130_fd_pr__nfet_01v8[id] @m.xa.xms2.msky130_fd_pr__nfet_01v8[id] @m.xb.xms2.msky130_fd_pr__nfet_01v8[id]

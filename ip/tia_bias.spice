@@ -1,4 +1,4 @@
-.subckt tia_bias vdd vss iref vbn vbnc vbp vbpc vbc vbsf
+.subckt tia_bias vdd vss iref vbn vbnc vbp vbpc vbc vbsf vbo
 
 * reference input
 XN0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit, 100 nA
@@ -39,5 +39,13 @@ XN8 vbpf iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 XP8 vbpf vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP5 vbsf vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ no cascode, l=12 holds the current against vdd
 XN7 vbsf vbsf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* overload detector gate
+* A line of its own, so that a comparator that trips kicks no other bias line.
+XP9A p9a vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four units in series, about 25 nA
+XP9B p9b vbpf p9a vdd sky130_fd_pr__pfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP9C p9c vbpf p9b vdd sky130_fd_pr__pfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP9D vbo vbpf p9c vdd sky130_fd_pr__pfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN9 vbo vbo vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends

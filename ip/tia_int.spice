@@ -1,13 +1,16 @@
-.subckt tia_int sum out vcm rst mid vdd vss
+.subckt tia_int sum out vcm rst ts tm vdd vss
 
 * integration and load capacitors
 XCI sum out sky130_fd_pr__cap_mim_m3_1 w=4.27 l=4.27 $ 39 fF, 1 fF of drawn contact and wiring to out brings it to 40 fF and 1.95 mV/pA, top plate on sum
 XCL out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF, about 1.35 pF with the clamped hold and plate capacitors, sets the sampled loop noise
 
 * t-switch
-XS1 out rst tee vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 35 kOhm at ss, 1.62 V
-XS2 tee rst sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only diffusion on sum, vcm on both sides when open
-XS3 tee mid vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drains S1 leakage to vcm
+* S1 and S2 answer ts and S3 answers tm, which tia_ovr drives from rst and mid, or from
+* its park drive while the channel is overranged. The start-level switches stay on the
+* shared rst, because a slow park edge on the shift plate would put 13 fC on sum.
+XS1 out ts tee vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 35 kOhm at ss, 1.62 V
+XS2 tee ts sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only diffusion on sum, vcm on both sides when open
+XS3 tee tm vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drains S1 leakage to vcm
 
 * start level
 * The shift plate is held at vss during the reset and moved to vcm as the reset opens.

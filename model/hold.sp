@@ -9,7 +9,7 @@ Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
 
 XREF vdd 0 iref tia_ref
-XBIAS vdd 0 iref vbn vbnc vbp vbpc vbc vbsf tia_bias
+XBIAS vdd 0 iref vbn vbnc vbp vbpc vbc vbsf vbo tia_bias
 XSH in out vcm smp cds vbsf vdd 0 tia_sh
 CB6 vbsf 0 20f
 Cload out 0 2p
