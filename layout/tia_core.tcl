@@ -1,7 +1,7 @@
 # device list of ip/tia_ota.spice and ip/tia_int.spice
-set in_w 1.0
-set in_l 1.5
-set in_order {1 x 2 0 0 3 x 4 4 x 3 0 0 2 x 1}
+set in_w 2.5
+set in_l 4
+set in_order {1 2 0 0 3 4 4 3 0 0 2 1}
 set cas_w 4
 set cas_l 1
 set cas_count {2 1 1 1 1}
@@ -225,10 +225,10 @@ set column_order {1 2 4 3}
 set columns_left [expr {-(4 * $column_width + 3 * $column_gap) / 2.0}]
 set feeder_y {0.0 1.44 2.88 4.32}
 set feeder_shields {0.72 2.16 3.6 5.04}
-set below {vcm 5.76 vdd 6.48 rst_b 7.2 mid 7.92 rst 8.64 vss 9.36}
-set sw_y0 10.48
-set above {vss 15.48 vdd 16.2 vcm 16.92 rst_b 17.64 shift 18.36 tee 19.08 int 19.8}
-set cint_bottom 20.48
+set below {vcm 5.76 vdd 6.48 rst_b 7.2 ts_inner 7.92 tm_inner 8.64 ts_outer 9.36 tm_outer 10.08 rst 10.8 vss 11.52}
+set sw_y0 12.64
+set above {vss 17.64 vdd 18.36 vcm 19.08 rst_b 19.8 shift 20.52 tee 21.24 int 21.96}
+set cint_bottom 22.64
 set cyi [expr {$cint_bottom + 0.2 + $cint_side / 2.0}]
 set cyx [expr {$cyi + ($cint_side - $cx_side) / 2.0}]
 set comb_y [expr {$cyi + $cint_side / 2.0 + 1.45}]
@@ -253,10 +253,6 @@ set drain_x {}
 for {set i 0} {$i < $in_count} {incr i} {
     set half [lindex $in_order $i]
     set xc [expr {($i - ($in_count - 1) / 2.0) * $in_pitch}]
-    if {$half eq "x"} {
-        dict set in_devs $i [fet n XDUM_sep$i [expr {$xc - $in_l - 0.435}] $in_y0 $in_w $in_l 2]
-        continue
-    }
     set dev [fet n XMI${half}_$i [expr {$xc - $in_l - 0.435}] $in_y0 $in_w $in_l 2]
     lassign [dict get $dev bottom] s1 s2
     rect metal1 [expr {$xc - 0.2}] $s1 [expr {$xc + 0.2}] $s2
@@ -288,13 +284,8 @@ for {set i 0} {$i < $in_count} {incr i} {
     set dev [dict get $in_devs $i]
     lassign [dict get $dev cols] c0 c1 c2
     set half [lindex $in_order $i]
+    sd_hook $c1 $ymid [line A d$half]
     sd_hook $c0 $ymid [line A tail]
-    if {$half eq "x"} {
-        sd_hook $c1 $ymid [line A tail]
-        gate_hook $dev top [line A tail] 1
-    } else {
-        sd_hook $c1 $ymid [line A d$half]
-    }
     if {$i == $in_count - 1} { sd_hook $c2 $ymid [line A tail] }
 }
 foreach dev [list $dummy_left $dummy_right] outer {0 1} {
@@ -462,9 +453,9 @@ rect metal3 [expr {-$sheet_right}] [expr {$cl_y - $cl_half - 0.2}] $sheet_right 
 
 # integrators
 set sw_nets {
-    S2 {n s2_w {el tee} rst}
-    S1 {n s1_w {tee int} rst}
-    S3 {n s3_w {tee vcm} mid}
+    S2 {n s2_w {el tee} ts}
+    S1 {n s1_w {tee int} ts}
+    S3 {n s3_w {tee vcm} tm}
     SL {n small_w {shift vss} rst}
     SH {n small_w {shift vcm} rst_b}
     IN {n small_w {rst_b vss} rst}
@@ -477,6 +468,7 @@ set cx_x [expr {$cint_x + $cint_side / 2.0 + 0.93 + 1.4 + $cx_side / 2.0 + 0.73}
 for {set k 1} {$k <= 4} {incr k} {
     set a [expr {$columns_left + [lsearch $column_order $k] * ($column_width + $column_gap)}]
     dict set column_left $k $a
+    set track [expr {$k % 2 ? "outer" : "inner"}]
 
     # switches and the start-level inverter
     foreach {name spec} $sw_nets {
@@ -501,6 +493,7 @@ for {set k 1} {$k <= 4} {incr k} {
         }
         set yr [expr {$sw_y0 + min($w / 2.0, 0.5)}]
         sd_hook $xr $yr [dict get $above $right_net]
+        if {$gate in {ts tm}} { set gate ${gate}_$track }
         gate_hook $dev bottom [dict get $below $gate] 0
     }
 
@@ -569,6 +562,7 @@ foreach net $left_trunks { dict set trunk_x L$net [expr {$core_left - 1.0 - $i *
 set i 0
 foreach net $right_trunks { dict set trunk_x R$net [expr {$core_right + 1.0 + $i * $line_pitch}]; incr i }
 set edge_left [expr {[dict get $trunk_x Lint1] - 1.0}]
+set edge_right [expr {[dict get $trunk_x Rint4] + 1.0}]
 foreach net $el_nets y $el_y {
     if {$net eq "vss"} {
         hwire metal3 $y [expr {[dict get $trunk_x Lvss] - 0.2}] [expr {[dict get $trunk_x Rvss] + 0.2}] 0.4
@@ -586,7 +580,7 @@ foreach net $el_nets y $el_y {
 # integrator lines to the trunks
 foreach {net y} $below {
     switch $net {
-        rst - mid { hwire metal1 $y $edge_left [expr {$columns_right + 0.2}] }
+        rst { hwire metal1 $y $edge_left [expr {$columns_right + 0.2}] }
         vss {
             tap p $y [expr {$columns_left}] [expr {$columns_right}]
             hwire metal1 $y [expr {[dict get $trunk_x Lvss] - 0.16}] [expr {[dict get $trunk_x Rvss] + 0.16}]
@@ -617,6 +611,24 @@ for {set k 1} {$k <= 4} {incr k} {
     } else {
         hwire metal1 $y [expr {$x - 0.16}] [expr {[dict get $trunk_x Rint$k] + 0.16}]
         dict lappend trunk_points Rint$k [list $y via1]
+    }
+}
+
+# t-switch lines to the nearer edge
+# The channels of the outer columns take the upper tracks, so that no gate riser crosses
+# another channel's line.
+for {set k 1} {$k <= 4} {incr k} {
+    set a [dict get $column_left $k]
+    set track [expr {$k % 2 ? "outer" : "inner"}]
+    foreach gate {ts tm} first {S2 S3} last {S1 S3} {
+        set y [dict get $below ${gate}_$track]
+        if {$k <= 2} {
+            hwire metal1 $y $edge_left [expr {$a + [dict get $sw_x $last] + 0.6}]
+            dict set gate_ports $gate$k [list [expr {$edge_left + 0.3}] $y]
+        } else {
+            hwire metal1 $y [expr {$a + [dict get $sw_x $first] - 0.2}] $edge_right
+            dict set gate_ports $gate$k [list [expr {$edge_right - 0.3}] $y]
+        }
     }
 }
 
@@ -681,7 +693,8 @@ foreach side {L R} {
 
 # ports
 foreach net {el1 el2 el3 el4 vcm} { label_at $net metal3 [expr {[tcl::mathfunc::min {*}[dict get $el_span $net]] - 0.3}] [el_line $net] }
-foreach net {rst mid} { label_at $net metal1 [expr {$edge_left + 0.3}] [dict get $below $net] }
+label_at rst metal1 [expr {$edge_left + 0.3}] [dict get $below rst]
+foreach {net place} $gate_ports { label_at $net metal1 {*}$place }
 foreach net {vbc vbnc vbpc} {
     foreach bus $trimmed {
         lassign $bus name y x1 x2
