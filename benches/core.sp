@@ -21,7 +21,9 @@ Rcds cds_src cds 1k
 
 XREF vdd 0 iref tia_ref
 XBIAS vdd 0 iref vbn vbnc vbp vbpc vbc vbsf vbo tia_bias
-XCORE vdd 0 vcm el1 el2 el3 el4 int1 int2 int3 int4 rst rst rst rst rst mid mid mid mid vbn vbnc vbp vbpc vbc
+* the t-switch lines of all four channels follow rst and mid
+XCORE vdd 0 vcm el1 el2 el3 el4 int1 int2 int3 int4 rst
++ rst rst rst rst mid mid mid mid vbn vbnc vbp vbpc vbc
 + probe1 probe2 probe3 probe4 tia_core
 XSH1 int1 out1 vcm smp cds vbsf vdd 0 tia_sh
 XSH2 int2 out2 vcm smp cds vbsf vdd 0 tia_sh

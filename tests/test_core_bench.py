@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import core_bench  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
+HEADER = ".subckt tia_core " + " ".join(core_bench.PORTS)
 
 
 def cell_lines(netlist, cell="tia_core"):
@@ -27,7 +28,7 @@ def test_flat_netlist_keeps_the_rest_on_the_summing_node():
     probed, _ = core_bench.probe_gates((CASES / "core_flat.spice").read_text())
     _, body = cell_lines(probed)
     lines = {line.split()[0]: line.split() for line in body}
-    assert lines["X8"][1:5] == ["tee1", "rst", "el1", "vss"]
+    assert lines["X8"][1:5] == ["tee1", "ts1", "el1", "vss"]
     assert lines["X9"][1:3] == ["el1", "int1"]
     assert lines["X10"][1:3] == ["int4", "el1"]
     assert lines["C0"][1:3] == ["el1", "vss"]
@@ -60,6 +61,16 @@ def test_no_gate_on_a_summing_node_fails():
         core_bench.probe_gates(text)
 
 
+def test_ports_other_than_the_deck_wires_fail():
+    text = (CASES / "core_flat.spice").read_text().replace(
+        "rst ts1 ts2 ts3 ts4 tm1 tm2 tm3 tm4\n+", "rst mid\n+")
+    with pytest.raises(ValueError, match="wires"):
+        core_bench.probe_gates(text)
+    text = (CASES / "core_flat.spice").read_text().replace("ts1 ts2 ts3 ts4 tm1", "tm1 ts2 ts3 ts4 ts1")
+    with pytest.raises(ValueError, match="wires"):
+        core_bench.probe_gates(text)
+
+
 def test_unequal_gate_counts_fail():
     text = (CASES / "core_flat.spice").read_text().replace("X7 d4 el4", "X7 d4 vcm")
     with pytest.raises(ValueError, match="unequal"):
@@ -69,10 +80,10 @@ def test_unequal_gate_counts_fail():
 @pytest.mark.parametrize("text", [
     "",
     "* nothing\n.subckt other a b\n.ends\n",
-    ".subckt tia_core vdd vss el1 el2 el3 el4\nX0 d el1 s sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n",
-    ".subckt tia_core vdd vss el1 el2 el3 el4\nX0 d el1 s vss sky130_fd_pr__nfet_01v8 w=1 l=1\n",
+    HEADER + "\nX0 d el1 s sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n",
+    HEADER + "\nX0 d el1 s vss sky130_fd_pr__nfet_01v8 w=1 l=1\n",
     ".subckt tia_core vdd vss el1 el2 el3\n.ends\n",
-    "+ w=1\n.subckt tia_core vdd vss el1 el2 el3 el4\n.ends\n",
+    "+ w=1\n" + HEADER + "\n.ends\n",
 ])
 def test_garbled_netlist_fails(text):
     with pytest.raises(ValueError):

@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "core.sp"
 BLOCKS = [ROOT / "ip" / name for name in ("tia_ref.spice", "tia_bias.spice", "tia_sh.spice")]
 CELL = "tia_core"
+PORTS = ("vdd vss vcm el1 el2 el3 el4 int1 int2 int3 int4 rst ts1 ts2 ts3 ts4 tm1 tm2 tm3 tm4 "
+         "vbn vbnc vbp vbpc vbc").split()
 SUMS = ["el1", "el2", "el3", "el4"]
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$", re.I)
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
@@ -104,7 +106,7 @@ def gate_ports(name, circuits, memo):
     return memo[name]
 
 
-def probe_gates(text, cell=CELL, sums=SUMS):
+def probe_gates(text, cell=CELL, sums=SUMS, expected=PORTS):
     """The netlist with every gate connection of each summing node moved to probe<k>,
     a new port of the cell, and the number of gate connections moved for each."""
     lines = join_lines(text)
@@ -112,6 +114,10 @@ def probe_gates(text, cell=CELL, sums=SUMS):
     if cell not in circuits:
         raise ValueError(f"the netlist has no .subckt {cell}")
     ports, body = circuits[cell]
+    # The deck wires the core by position, so a reordered or renamed port would
+    # silently drive the wrong line.
+    if ports != list(expected):
+        raise ValueError(f"{cell} has ports {' '.join(ports)}, but benches/core.sp wires {' '.join(expected)}")
     missing = [net for net in sums if net not in ports]
     if missing:
         raise ValueError(f"{cell} has no port {', '.join(missing)}")

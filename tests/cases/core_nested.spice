@@ -7,14 +7,14 @@ XMI2 d2 inn2 tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
 XMI3 d3 inn3 tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
 XMI4 d4 inn4 tail vss sky130_fd_pr__nfet_01v8 w=10 l=4
 .ends
-.subckt integrator sum out rst vss
+.subckt integrator sum out ts vss
 XCI sum out sky130_fd_pr__cap_mim_m3_1 w=4.33 l=4.33
-XS2 tee rst sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XS2 tee ts sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 .ends
-.subckt tia_core vdd vss vcm el1 el2 el3 el4 int1 int2 int3 int4 rst mid vbn vbnc vbp vbpc vbc
+.subckt tia_core vdd vss vcm el1 el2 el3 el4 int1 int2 int3 int4 rst ts1 ts2 ts3 ts4 tm1 tm2 tm3 tm4 vbn vbnc vbp vbpc vbc
 XOTA vdd vss vcm el1 el2 el3 el4 int1 int2 int3 int4 vbn amp
-XI1 el1 int1 rst vss integrator
-XI2 el2 int2 rst vss integrator
-XI3 el3 int3 rst vss integrator
-XI4 el4 int4 rst vss integrator
+XI1 el1 int1 ts1 vss integrator
+XI2 el2 int2 ts2 vss integrator
+XI3 el3 int3 ts3 vss integrator
+XI4 el4 int4 ts4 vss integrator
 .ends
