@@ -14,7 +14,7 @@ Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
 
-XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
+XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds over1 over2 over3 over4 tia_afe
 
 * electrodes
 Iel1 el1 0 pwl(0 0 20u 0 21u 25p 322.5u 25p 323.5u 225p)

@@ -9,7 +9,7 @@ Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
 
-XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
+XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds over1 over2 over3 over4 tia_afe
 
 * electrodes, full scale from the third frame
 Iel1 el1 0 pwl(0 0 222.5u 0 223.5u 250p)
@@ -29,7 +29,7 @@ Cl4 out4 0 2p
 .control
 set num_threads=1
 echo "gmin = 1e-15"
-save out1 out2 out3 out4
+save out1 out2 out3 out4 over1 over2 over3 over4 vdd
 tran 0.1u 329u
 foreach ch 1 2 3 4
   meas tran clamp2_$ch find v(out$ch) at=140u
@@ -57,6 +57,23 @@ foreach ch 1 2 3 4
   let zero_max_mv = max(zero_max_mv, abs(zero))
 end
 echo "zero_max_mv = $&zero_max_mv"
+
+* overload flags anywhere in the zero-current and full-scale frames
+let supply = mean(v(vdd))
+let false_trips = 0
+foreach ch 1 2 3 4
+  let over_peak = 1e30
+  meas tran over_peak max v(over$ch) from=120u to=329u
+  if over_peak > 1e29
+    echo "gain.measure = failed (over$ch was not read)"
+    quit 1
+  end
+  if over_peak > supply/2
+    let false_trips = false_trips + 1
+    echo "gain.false_trip = channel $ch"
+  end
+end
+echo "false_trips = $&false_trips"
 
 * held outputs through the next reset, up to the next rise of smp
 let hold_max_mv = 0

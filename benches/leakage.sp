@@ -22,7 +22,7 @@ XDR2 mid_q 0 0 vdd vdd mid sky130_fd_sc_hd__buf_4
 XDR3 smp_q 0 0 vdd vdd smp sky130_fd_sc_hd__buf_4
 XDR4 cds_q 0 0 vdd vdd cds sky130_fd_sc_hd__buf_4
 
-XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
+XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds over1 over2 over3 over4 tia_afe
 
 Iel1 el1 0 pwl(0 0 20u 0 21u 250p 120.5u 250p 121.5u 0)
 Ce1 el1 0 1p

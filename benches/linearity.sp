@@ -11,7 +11,7 @@ Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
 
-XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
+XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds over1 over2 over3 over4 tia_afe
 
 * electrodes
 Iel1 el1 0 pwl(0 0 222.5u 0 223.5u 50p 322.5u 50p 323.5u 100p 422.5u 100p 423.5u 150p 522.5u 150p 523.5u 200p 622.5u 200p 623.5u 250p)

@@ -1,9 +1,9 @@
-overrange on one and on two channels, and the frame after each
+overload of whole frames on one, two and three channels, and the frame after each
 * Frame n starts at 20 us + n x 100 us, phases from the bench, and every current change
-* ends 3.5 us into a frame, inside its reset. Every channel converts 125 pA, and frame 2 is
-* the reference.
-* Channel 1 is driven to 2.5 nA in frame 3 and to -250 pA in frame 5, channels 1 and 2
-* to 2.5 nA in frame 7, and each overranged frame is followed by one at 125 pA.
+* ends 3.5 us into a frame, inside its reset. Every channel converts 125 pA and frame 2
+* is the reference. Channel 1 is overranged in frames 3 (2.5 nA), 5 (10 nA) and
+* 7 (-250 pA), channels 1 and 2 in frame 9 and channels 1 to 3 in frame 11 (2.5 nA).
+* Every overranged frame is followed by one at 125 pA.
 
 .include ../ip/tia_afe.spice
 .include phases.inc
@@ -13,13 +13,15 @@ Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
 
-XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
+XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds over1 over2 over3 over4 tia_afe
 
 * electrodes
-Iel1 el1 0 pwl(0 0 20u 0 21u 125p 322.5u 125p 323.5u 2500p 422.5u 2500p 423.5u 125p 522.5u 125p 523.5u -250p
-+ 622.5u -250p 623.5u 125p 722.5u 125p 723.5u 2500p 822.5u 2500p 823.5u 125p)
-Iel2 el2 0 pwl(0 0 20u 0 21u 125p 722.5u 125p 723.5u 2500p 822.5u 2500p 823.5u 125p)
-Iel3 el3 0 pwl(0 0 20u 0 21u 125p)
+Iel1 el1 0 pwl(0 0 20u 0 21u 125p 322.5u 125p 323.5u 2500p 422.5u 2500p 423.5u 125p 522.5u 125p 523.5u 10n
++ 622.5u 10n 623.5u 125p 722.5u 125p 723.5u -250p 822.5u -250p 823.5u 125p 922.5u 125p 923.5u 2500p
++ 1022.5u 2500p 1023.5u 125p 1122.5u 125p 1123.5u 2500p 1222.5u 2500p 1223.5u 125p)
+Iel2 el2 0 pwl(0 0 20u 0 21u 125p 922.5u 125p 923.5u 2500p 1022.5u 2500p 1023.5u 125p 1122.5u 125p
++ 1123.5u 2500p 1222.5u 2500p 1223.5u 125p)
+Iel3 el3 0 pwl(0 0 20u 0 21u 125p 1122.5u 125p 1123.5u 2500p 1222.5u 2500p 1223.5u 125p)
 Iel4 el4 0 pwl(0 0 20u 0 21u 125p)
 Ce1 el1 0 1p
 Ce2 el2 0 1p
@@ -36,25 +38,32 @@ Cl4 out4 0 2p
 .control
 set num_threads=1
 echo "gmin = 1e-15"
-save out1 out2 out3 out4
-tran 0.1u 926u uic
+save out1 out2 out3 out4 over1 over2 over3 over4 vdd
+tran 0.1u 1326u uic
 
-* sampled step of every channel in frames 2 to 8, each meas from a sentinel
-let steps = vector(36)
+let supply = mean(v(vdd))
+
+* sampled step and flag of every channel in frames 2 to 12, each meas from a sentinel
+let steps = vector(52)
+let flags = vector(52)
 let missing = 0
 let frame = 2
-while frame <= 8
+while frame <= 12
   let t_clamp = 40e-6 + 100e-6*frame
   let t_held = 125e-6 + 100e-6*frame
+  let t_flag = 120.45e-6 + 100e-6*frame
   foreach ch 1 2 3 4
     let clamp = 1e30
     let held = 1e30
+    let flag = 1e30
     meas tran clamp find v(out$ch) at=$&t_clamp
     meas tran held find v(out$ch) at=$&t_held
-    if abs(clamp) > 1e29 | abs(held) > 1e29
+    meas tran flag find v(over$ch) at=$&t_flag
+    if abs(clamp) > 1e29 | abs(held) > 1e29 | abs(flag) > 1e29
       let missing = missing + 1
     end
     let steps[4*frame + $ch - 1] = held - clamp
+    let flags[4*frame + $ch - 1] = flag > supply/2
   end
   let frame = frame + 1
 end
@@ -78,45 +87,54 @@ let reading_mv = 1e3*reading_low
 echo "reading_mv = $&reading_mv"
 
 * other channels in each overranged frame, in percent of their reference reading
-foreach case 3 5 7
+* The channels up to last_over are the overranged ones.
+let whole_pct = 0
+let flag_errors = 0
+foreach case 3 5 7 9 11
+  let last_over = 1
+  if $case = 9
+    let last_over = 2
+  end
+  if $case = 11
+    let last_over = 3
+  end
   let moved = 0
-  foreach victim 2 3 4
-    if $case < 7 | $victim > 2
-      let share = 100*abs(steps[4*$case + $victim - 1] - reference[$victim - 1])/reference[$victim - 1]
+  foreach ch 1 2 3 4
+    let flag = flags[4*$case + $ch - 1]
+    if $ch <= last_over
+      if flag = 0
+        let flag_errors = flag_errors + 1
+        echo "overrange.unflagged = channel $ch in frame $case"
+      end
+    else
+      let share = 100*abs(steps[4*$case + $ch - 1] - reference[$ch - 1])/reference[$ch - 1]
       let moved = max(moved, share)
+      if flag = 1
+        let flag_errors = flag_errors + 1
+        echo "overrange.false_flag = channel $ch in frame $case"
+      end
     end
   end
-  if $case = 3
-    let one_high_pct = moved
-    echo "one_high_pct = $&moved"
-  end
-  if $case = 5
-    let one_low_pct = moved
-    echo "one_low_pct = $&moved"
-  end
-  if $case = 7
-    echo "two_high_pct = $&moved"
-  end
+  echo "moved_pct_$case = $&moved"
+  let whole_pct = max(whole_pct, moved)
 end
-let one_pct = max(one_high_pct, one_low_pct)
-echo "one_pct = $&one_pct"
+echo "whole_pct = $&whole_pct"
 
-* every channel in the frame after each overranged frame
-* after_pct_NC is channel C in frame N, signed.
-let recovery_one_pct = 0
-let recovery_two_pct = 0
-foreach case 4 6 8
+* every channel in the frame after each case, signed, and no flag there
+* after_pct_NC is channel C in frame N.
+let after_pct = 0
+foreach case 4 6 8 10 12
   foreach ch 1 2 3 4
     let share = 100*(steps[4*$case + $ch - 1] - reference[$ch - 1])/reference[$ch - 1]
     echo "after_pct_$case$ch = $&share"
-    if $case < 8
-      let recovery_one_pct = max(recovery_one_pct, abs(share))
-    else
-      let recovery_two_pct = max(recovery_two_pct, abs(share))
+    let after_pct = max(after_pct, abs(share))
+    if flags[4*$case + $ch - 1] = 1
+      let flag_errors = flag_errors + 1
+      echo "overrange.false_flag = channel $ch in frame $case"
     end
   end
 end
-echo "recovery_one_pct = $&recovery_one_pct"
-echo "recovery_two_pct = $&recovery_two_pct"
+echo "after_pct = $&after_pct"
+echo "flag_errors = $&flag_errors"
 .endc
 .end

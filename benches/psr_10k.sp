@@ -16,7 +16,7 @@ Bsup vsup 0 v = {vdd} + v(ripple_on)*0.01*min(time/100u, 1)*sin(2*pi*1e4*(time -
 Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
-XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
+XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds over1 over2 over3 over4 tia_afe
 Iel1 el1 0 pwl(0 0 20u 0 21u 125p)
 Iel2 el2 0 pwl(0 0 20u 0 21u 125p)
 Iel3 el3 0 pwl(0 0 20u 0 21u 125p)

@@ -1,6 +1,6 @@
 .subckt dipico_tia vdd vss vcm el1 el2 el3 el4 out1 out2 out3 out4 clk rst_n phi_rst phi_smp
 
-XAFE vdd vss vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
+XAFE vdd vss vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds over1 over2 over3 over4 tia_afe
 XSEQ clk rst_n phi_rst phi_smp rst_q mid_q smp_q cds_q vdd vss tia_seq
 
 * line drivers
