@@ -76,14 +76,17 @@ XLN lob lx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XLP lob lx lsv vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLS lsv vpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* park latch, armed while mid is high and cleared by the frame reset
+* park flag, armed while mid is high and cleared by the frame reset
+* The flag is a charged node, not a latch. Latches of minimum gates flipped by themselves
+* in ngspice at time steps near 0.1 us, and the node needs to hold for one frame only.
 XG1 hib hi vdd vss tia_ovr_inv
 XG2 lo lob vdd vss tia_ovr_inv
 XG3 trip hib lob vdd vss tia_ovr_nand
 XG4 setb trip mid vdd vss tia_ovr_nand
-XG5 set setb vdd vss tia_ovr_inv
-XG6 q rst qb vdd vss tia_ovr_nor
-XG7 qb set q vdd vss tia_ovr_nor
+XQP q setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long for leakage
+XQN q rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCQ q vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
+XG7 qb q vdd vss tia_ovr_inv
 XG8 over qb setb vdd vss tia_ovr_nand
 
 * s3 opens as soon as the latch sets
