@@ -1,12 +1,5 @@
-crosstalk between channels and frame memory
-* Frame n starts at 20 us + n x 100 us, phases from the bench, and every current change
-* ends 3.5 us into a frame, inside its reset. Every channel converts 25 pA from frame 0. Channel a steps to
-* 225 pA in frame 4a - 1 and stays there: frame 4a - 2 is its low frame, 4a - 1 its high
-* frame and 4a its second high frame. The next aggressor's low frame comes three frames
-* after the step, so a victim read has been constant for three frames, or since frame 0.
-* The second 225 pA frame against the first gives the aggressor's memory of its own step.
+crosstalk between channels, for steps in the reset and inside the window, and frame memory
 
-.include ../ip/tia_afe.spice
 .include phases.inc
 
 Vsup vsup 0 pwl(0 0 1u {vdd})
@@ -14,13 +7,38 @@ Rsup vsup vdd 1
 Vcms vcm_src 0 0.8
 Rcm vcm_src vcm 10k
 
-XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds tia_afe
+* front end
+* tia_afe still has the former ports of tia_core and tia_bias, so its blocks and wire
+* loads are placed here, with every channel's T-switch on the shared rst and mid.
+XREF vdd 0 iref tia_ref
+XBIAS vdd 0 iref vbn vbnc vbp vbpc vbc vbsf vbo tia_bias
+XCORE vdd 0 vcm el1 el2 el3 el4 int1 int2 int3 int4 rst rst rst rst rst mid mid mid mid
++ vbn vbnc vbp vbpc vbc tia_core
+XSH1 int1 out1 vcm smp cds vbsf vdd 0 tia_sh
+XSH2 int2 out2 vcm smp cds vbsf vdd 0 tia_sh
+XSH3 int3 out3 vcm smp cds vbsf vdd 0 tia_sh
+XSH4 int4 out4 vcm smp cds vbsf vdd 0 tia_sh
+CB1 vbn 0 20f
+CB2 vbnc 0 20f
+CB3 vbp 0 20f
+CB4 vbpc 0 20f
+CB5 vbc 0 20f
+CB6 vbsf 0 20f
+CR rst 0 30f
+CM mid 0 30f
+CS smp 0 30f
+CD cds 0 30f
 
 * electrodes
-Iel1 el1 0 pwl(0 0 20u 0 21u 25p 322.5u 25p 323.5u 225p)
-Iel2 el2 0 pwl(0 0 20u 0 21u 25p 722.5u 25p 723.5u 225p)
-Iel3 el3 0 pwl(0 0 20u 0 21u 25p 1122.5u 25p 1123.5u 225p)
-Iel4 el4 0 pwl(0 0 20u 0 21u 25p 1522.5u 25p 1523.5u 225p)
+* Every channel converts 25 pA from frame 0. Channel a steps to 225 pA inside the reset
+* of frame 7a - 4, after its low frame 7a - 5, and holds it through frame 7a - 3, which
+* gives its memory and is the reference for the window step. It steps back to 25 pA at
+* +60.5 us of frame 7a - 2, 40 us after the clamp release. Three constant frames follow
+* before the next channel's low frame.
+Iel1 el1 0 pwl(0 0 20u 0 21u 25p 322.5u 25p 323.5u 225p 580.5u 225p 581.5u 25p)
+Iel2 el2 0 pwl(0 0 20u 0 21u 25p 1022.5u 25p 1023.5u 225p 1280.5u 225p 1281.5u 25p)
+Iel3 el3 0 pwl(0 0 20u 0 21u 25p 1722.5u 25p 1723.5u 225p 1980.5u 225p 1981.5u 25p)
+Iel4 el4 0 pwl(0 0 20u 0 21u 25p 2422.5u 25p 2423.5u 225p 2680.5u 225p 2681.5u 25p)
 Ce1 el1 0 1p
 Ce2 el2 0 1p
 Ce3 el3 0 1p
@@ -42,14 +60,14 @@ Cl4 out4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4
-tran 0.1u 1726u uic
+tran 0.1u 2726u uic
 
-* sampled step of every channel in frames 1 to 16
+* sampled step of every channel in frames 1 to 26
 * A failed meas keeps the value it had, so each one starts from a sentinel.
-let sampled = vector(68)
+let sampled = vector(108)
 let missing = 0
 let frame = 1
-while frame <= 16
+while frame <= 26
   let t_clamp = 40e-6 + 100e-6*frame
   let t_held = 125e-6 + 100e-6*frame
   foreach ch 1 2 3 4
@@ -70,14 +88,23 @@ if missing > 0
 end
 
 * victims against the driven channel, and the driven channel's second frame
-let worst = 0
-let least = 100
+* A dead channel would divide by nothing, so each driven response must reach 50 mV.
+let worst_reset = 0
+let least_reset = 100
+let worst_window = 0
+let least_window = 100
 let memory_worst = 0
 foreach aggressor 1 2 3 4
-  let low = 4*(4*$aggressor - 2)
+  let low = 4*(7*$aggressor - 5)
   let high = low + 4
   let second = low + 8
+  let stepped = low + 12
   let driven = sampled[high + $aggressor - 1] - sampled[low + $aggressor - 1]
+  let driven_window = sampled[stepped + $aggressor - 1] - sampled[second + $aggressor - 1]
+  if abs(driven) < 0.05 | abs(driven_window) < 0.05
+    echo "crosstalk.measure = failed (channel $aggressor responds by $&driven and $&driven_window V)"
+    quit 1
+  end
   let memory = 100*abs(sampled[second + $aggressor - 1] - sampled[high + $aggressor - 1])/abs(driven)
   echo "memory_pct_ch$aggressor = $&memory"
   let memory_worst = max(memory_worst, memory)
@@ -86,14 +113,24 @@ foreach aggressor 1 2 3 4
       let moved = abs(sampled[high + $victim - 1] - sampled[low + $victim - 1])
       let share = 100*moved/abs(driven)
       echo "pct_$aggressor$victim = $&share"
-      let worst = max(worst, share)
-      let least = min(least, share)
+      let worst_reset = max(worst_reset, share)
+      let least_reset = min(least_reset, share)
+      let moved = abs(sampled[stepped + $victim - 1] - sampled[second + $victim - 1])
+      let share = 100*moved/abs(driven_window)
+      echo "pct_window_$aggressor$victim = $&share"
+      let worst_window = max(worst_window, share)
+      let least_window = min(least_window, share)
     end
   end
 end
-let pair_spread_pct = worst - least
+let pair_spread_pct = worst_reset - least_reset
+let pair_spread_window_pct = worst_window - least_window
+let worst = max(worst_reset, worst_window)
 echo "pair_spread_pct = $&pair_spread_pct"
+echo "pair_spread_window_pct = $&pair_spread_window_pct"
 echo "memory_pct = $&memory_worst"
+echo "worst_reset_pct = $&worst_reset"
+echo "worst_window_pct = $&worst_window"
 echo "worst_pct = $&worst"
 .endc
 .end
