@@ -84,7 +84,7 @@ check: test
 # each block's shortest bench at the corners that the ranges allow beyond sign-off's,
 # run once outside CI; every log is kept in build/crossings/ and the rows are printed
 CROSSING_CORNERS := fast_low_supply slow_passives_low fast_passives_high
-CROSSING_BENCHES := startup stability sh gain leakage noise
+CROSSING_BENCHES := startup stability sh gain leakage noise ovr
 
 crossings: logic layout
 	mkdir -p build/crossings
@@ -95,8 +95,9 @@ crossings: logic layout
 	done; done
 	cat build/crossings/*.txt | grep -E '^(row |crossings:)'
 
-# crosstalk, gain, overrange and 10 kHz supply rejection over 10 fixed-seed mismatch samples at tt
-MISMATCH_BENCHES := crosstalk gain overrange psr_10k
+# crosstalk, gain, overload, the overload detector and 10 kHz supply rejection over 10 fixed-seed
+# mismatch samples at tt
+MISMATCH_BENCHES := crosstalk gain overrange late ovr psr_10k
 
 mismatch: logic layout
 	mkdir -p build/mismatch

@@ -17,6 +17,8 @@ Vsdrv sdrv 0 pwl(0 0 10u {vdd})
 Rsdrv sdrv vdd_drv 1
 Vsseq sseq 0 pwl(0 0 10u {vdd})
 Rsseq sseq vdd_seq 1
+Vsovr sovr 0 pwl(0 0 10u {vdd})
+Rsovr sovr vdd_ovr 1
 
 * reference and logic inputs
 Vcms vcm_src 0 0.8
@@ -33,7 +35,10 @@ Rphs phs_src phi_smp 1k
 * analog blocks
 XREF vdd_ref 0 iref tia_ref
 XBIAS vdd_bias 0 iref vbn vbnc vbp vbpc vbc vbsf vbo tia_bias
-XCORE vdd_core 0 vcm el1 el2 el3 el4 int1 int2 int3 int4 rst rst rst rst rst mid mid mid mid vbn vbnc vbp vbpc vbc tia_core
+XCORE vdd_core 0 vcm el1 el2 el3 el4 int1 int2 int3 int4 rst ts1 ts2 ts3 ts4 tm1 tm2 tm3 tm4
++ vbn vbnc vbp vbpc vbc tia_core
+XOVR vdd_ovr 0 vcm int1 int2 int3 int4 rst mid smp cds ts1 ts2 ts3 ts4 tm1 tm2 tm3 tm4
++ over1 over2 over3 over4 vbo tia_ovr
 XSH1 int1 out1 vcm smp cds vbsf vdd_sh 0 tia_sh
 XSH2 int2 out2 vcm smp cds vbsf vdd_sh 0 tia_sh
 XSH3 int3 out3 vcm smp cds vbsf vdd_sh 0 tia_sh
@@ -46,10 +51,19 @@ CB3 vbp 0 20f
 CB4 vbpc 0 20f
 CB5 vbc 0 20f
 CB6 vbsf 0 20f
+CB7 vbo 0 20f
 CR rst 0 30f
 CM mid 0 30f
 CS smp 0 30f
 CD cds 0 30f
+CT1 ts1 0 10f
+CT2 ts2 0 10f
+CT3 ts3 0 10f
+CT4 ts4 0 10f
+CM1 tm1 0 10f
+CM2 tm2 0 10f
+CM3 tm3 0 10f
+CM4 tm4 0 10f
 
 * sequencer and line drivers
 XSEQ clk rst_n phi_rst phi_smp rst_q mid_q smp_q cds_q vdd_seq 0 tia_seq
@@ -72,13 +86,13 @@ Cl4 out4 0 2p
 .control
 set num_threads=1
 echo "gmin = 1e-15"
-save vdd_ref vdd_bias vdd_core vdd_sh vdd_drv vdd_seq i(Vsref) i(Vsbias) i(Vscore) i(Vssh) i(Vsdrv) i(Vsseq)
+save vdd_ref vdd_bias vdd_core vdd_sh vdd_drv vdd_seq vdd_ovr i(Vsref) i(Vsbias) i(Vscore) i(Vssh) i(Vsdrv) i(Vsseq) i(Vsovr)
 tran 0.1u 221u
 rusage trantime
 
 * average power of each source over the second frame, as the frame bench reads it
 let total_uw = 0
-foreach block ref bias core sh drv seq
+foreach block ref bias core sh drv seq ovr
   meas tran level_$block avg v(vdd_$block) from=100u to=120u
   meas tran current_$block avg i(Vs$block) from=120u to=220u
   let power_uw = -current_$block*level_$block*1e6

@@ -118,7 +118,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        after the one before. A victim read has been constant for three frames, or
        since the first frame. The twelve pairs are printed with their spread
        (pair_spread_pct). reltol is 1e-4 and the step at most 0.1 us on this bench
-       (doc/failures.rst).
+       (doc/ci_time.rst).
      - crosstalk. The worst pair reads 0.063% at tt, 0.053% at slow and 0.066% at
        fast, and the twelve pairs agree within 0.0011%, 0.0023% and 0.0009%.
    * - R10
@@ -140,7 +140,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        mid, smp and cds from bench phases through the macro's own buf_4 line drivers
        on the bench's vdd. The benches that do not judge the power-up ramp the supply
        in 1 us, several of them from zero with uic, or start from an operating point
-       (doc/failures.rst), crosstalk reads
+       (doc/ci_time.rst), crosstalk reads
        four frames an aggressor, and .ci/run signs off both configurations side by
        side, dipico_tia.toml with one worker over the cores so that the layout fault
        runs its three corners at once.
@@ -149,7 +149,7 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        cores, with 2432 s of bench time in 67 runs for dipico_tia.toml (4984 to
        8342 s in the nine runs before R25). The frame runs are the longest, 340 to
        365 s. The run before it, on 6c3f500, took 1207 s, and its frame runs 664 to
-       806 s, until four delay cells left the sequencer (doc/failures.rst).
+       806 s, until four delay cells left the sequencer (doc/ci_time.rst).
    * - R12
      - The noise estimate was 0.946 pA against the 1 pA limit, with 0.88 pA from the
        integrating loop.

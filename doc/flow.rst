@@ -62,7 +62,7 @@ without printing a figure when they are missing or a report cannot be read.
 The figures below are from the flow bench of the clean-clone CI run of commit ad5ecd2
 (its command.log), in which flow_violations, flow_slack_slow, flow_slack_fast and
 flow_derate were all met. The hold margin was 0.2 ns until commit 8d2a077 and is now
-0.05 ns, which leaves out four dlygate4sd3 (doc/failures.rst). The worst paths were
+0.05 ns, which leaves out four dlygate4sd3 (doc/ci_time.rst). The worst paths were
 read from the final timing reports (6_finish.rpt) of the runs on commits 3f76b84 and
 d1b5dee, with the hold margin of 0.2 ns, and their slack is not repeated here.
 

@@ -30,7 +30,7 @@ XCLS vl vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ 157 fF
 * park start levels
 * Each stack copies S1 and S2 twenty times over at about 2 nA, so ts reaches the level
 * where the T-switch carries about 0.1 nA. One stack has its source at vcm (int above
-* its range), the other on a diode near the low threshold (int below it). A follower a
+* its range), the other on a diode near the low threshold (int below it). A follower
 * as large as the upper diode brings ts to that level at once.
 XRH1 rph vpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, about 2 nA
 XRH2 gh2 vpo rph vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
