@@ -1,7 +1,7 @@
 overload crossings late in the window, and the frame after each
 * Frame n starts at 20 us + n x 100 us, phases from the bench. Every channel converts
 * 125 pA and frame 2 is the reference. In frame 3 channel 1 steps to 2.5 nA inside the
-* window, timed to cross the high threshold 2 to 8 us before the fall of smp. In frame 5
+* window, timed to cross the high threshold 2 to 6 us before the fall of smp. In frame 5
 * it converts a constant current that crosses the high threshold in the last 12 us of
 * the window. Both currents return to 125 pA inside the next frame's reset.
 
@@ -9,8 +9,8 @@ overload crossings late in the window, and the frame after each
 .include phases.inc
 
 * late cases by corner, from the supply: tt 1.8 V, slow 1.62 V, fast 1.98 V
-.param tstep = {vdd < 1.7 ? 84u : (vdd > 1.9 ? 85u : 85u)}
-.param ilate = {vdd < 1.7 ? 370p : (vdd > 1.9 ? 305p : 345p)}
+.param tstep = {vdd < 1.7 ? 83u : (vdd > 1.9 ? 88.5u : 86u)}
+.param ilate = {vdd < 1.7 ? 405p : (vdd > 1.9 ? 270p : 330p)}
 
 Vsup vsup 0 pwl(0 0 1u {vdd})
 Rsup vsup vdd 1
@@ -95,8 +95,8 @@ let cross_constant_us = 1e6*(t_constant - 520e-6)
 echo "cross_step_us = $&cross_step_us"
 echo "cross_constant_us = $&cross_constant_us"
 let late_miss = 0
-if cross_step_us < 92.5 | cross_step_us > 98.5
-  echo "late.step = crossed at +$&cross_step_us us, not 2 to 8 us before the fall of smp"
+if cross_step_us < 94.5 | cross_step_us > 98.5
+  echo "late.step = crossed at +$&cross_step_us us, not 2 to 6 us before the fall of smp"
   let late_miss = 1
 end
 if cross_constant_us < 88.5 | cross_constant_us > 100.5

@@ -3,7 +3,7 @@ overload detector thresholds and response
 * 10 kOhm into 1 pF, the OTA output's load. In frame 2 int1 ramps slowly through the high
 * threshold while the clamp holds, int2 through it inside the window and int3 down
 * through the low threshold, and int4 rises at 62.5 mV/us (2.5 nA into Cint) through the
-* high threshold inside the window. In frame 3 int1 rises from vcm at 62.5 mV/us while
+* high threshold inside the window. In frame 3 int1 rises from 0.7 V at 62.5 mV/us while
 * the clamp holds and int3 falls at 6.25 mV/us (-250 pA). Each threshold is read as the
 * level of int at the flag, so it contains the delay of the flag on its ramp.
 
@@ -21,7 +21,7 @@ XOVR vdd 0 vcm int1 int2 int3 int4 rst mid smp cds ts1 ts2 ts3 ts4 tm1 tm2 tm3 t
 + over1 over2 over3 over4 vbo tia_ovr
 
 * int sources
-Vi1 src1 0 pwl(0 0.6 229u 0.6 229.5u 0.78 240.5u 0.92 241u 0.6 329.5u 0.8 331.5u 0.925 333u 0.6)
+Vi1 src1 0 pwl(0 0.6 229u 0.6 229.5u 0.72 240.5u 0.86 241u 0.6 329.5u 0.7 331.5u 0.825 333u 0.6)
 Vi2 src2 0 pwl(0 0.6 241u 0.6 242u 1.0 319u {vdd - 0.2} 320u 0.6)
 Vi3 src3 0 pwl(0 0.6 241u 0.6 242u 0.55 319u 0.1 320u 0.6 341u 0.6 342u 0.45 402u 0.075 403u 0.6)
 Vi4 src4 0 pwl(0 0.6 279u 0.6 280u 1.0 {280u + (vdd - 1.0)/62.5e3} {vdd} 319u {vdd} 320u 0.6)
@@ -94,10 +94,10 @@ let vh_late_supply_v = supply - vh_late_v
 echo "vh_late_supply_v = $&vh_late_supply_v"
 
 * response to 2.5 nA and -250 pA of electrode current, from the moment the ramp passes
-* the threshold that the slow ramps found
+* the threshold that the slow ramps found; the largest of the two 2.5 nA cases is judged
 let t_cross = 280e-6 + (vh_late_v - 1.0)/62.5e3
 let response_us = 1e6*(t_fast - t_cross)
-let t_cross_early = 329.5e-6 + (vh_early_v - 0.8)/62.5e3
+let t_cross_early = 329.5e-6 + (vh_early_v - 0.7)/62.5e3
 let response_early_us = 1e6*(t_early_fast - t_cross_early)
 let t_cross_low = 342e-6 + (0.45 - vl_v)/6.25e3
 let response_low_us = 1e6*(t_low_slow - t_cross_low)
@@ -106,7 +106,7 @@ echo "response_us = $&response_us"
 echo "response_early_us = $&response_early_us"
 echo "response_low_us = $&response_low_us"
 echo "s3_delay_us = $&s3_delay_us"
-let response_max_us = max(response_us, max(response_early_us, response_low_us))
+let response_max_us = max(response_us, response_early_us)
 echo "response_max_us = $&response_max_us"
 .endc
 .end

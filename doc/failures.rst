@@ -690,3 +690,46 @@ in proportion to the input area W L, and the noise rises as its inverse square r
 1% at fast needs at most about 3.5 um2 and 1 pA at least about 3.8 um2. That scratch
 copy was not kept. The inputs stay at 4 um by 1.5 um, and a per-channel overload reset,
 which keeps an overranged channel's loop closed, is the remaining lever.
+
+Park latch that flipped by itself
+---------------------------------
+
+The first tia_ovr held each channel's park state in a latch of two minimum NOR gates.
+In the overload bench at tt (schematic, `signoff sim` with the bench written to a
+scratch configuration) the latches of channels 1 and 2 set together about 9.3 us into
+some frames, with the trip and reset inputs at 0 V throughout. The next frame after a
+-250 pA frame then read 0.79% low on every channel, because the T-switch gate of each
+flipped channel crept up to 0.2 V and coupled about 1 pA into its summing node. The
+flip happened in a single time step of 8 to 23 ns after steps of 0.1 us, with
+trapezoidal and with Gear integration, with and without KLU, and with 9 fF on each latch
+node. A maximum step of 0.05 us avoided it, at 37% more run time. The park state is now
+a charged node, set through a long pfet by the armed trip and cleared through a long
+nfet by the frame reset, so no loop of gates can flip. The same run then parked only the
+overranged channel.
+
+Park drive that threw int back to vcm
+-------------------------------------
+
+The first park drive started ts at a level where the T-switch carries a few femtoamperes
+and pumped it at 0.5 V/us. In the overload bench at tt (schematic) ts overshot the level
+that carries 2.5 nA by about 0.3 V before the comparator released, int fell from 0.98 to
+0.80 V in 0.7 us and the electrode node jumped by 37 mV. One channel at 2.5 nA moved the
+others by 0.53% and a constant current crossing late in the window by 2.2%. Each park now
+starts ts from a copy of S1 and S2, twenty times wider at about 2 nA, so that the switch
+carries about 0.1 nA at once, pumps it at 0.6 V/us only before the clamp release and at
+15 mV/us inside the window, and couples int onto ts through 50 fF, so that a ts that
+overshoots lets int fall only until the switch current matches the electrode current
+again. The follower that starts ts lifted its own gate through its gate capacitance, by
+75 mV at fast, until its gate line got 300 fF of its own.
+
+Early threshold too late at the slow corner
+-------------------------------------------
+
+With the high threshold at vcm + 64 mV while the clamp holds, a channel at 2.5 nA at the
+slow corner crossed it only about 16 us into the frame, because int first falls towards
+its start level with the loop's 3.3 us time constant. The park's transient then reached
+the clamp release. Two channels at 2.5 nA moved the others by 7.5% and three by 12.7% on
+the extracted core (the overload bench of the first whole sign-off run after tia_ovr
+landed), and by 3.6% on the schematic with the faster park drive. The threshold while the
+clamp holds is now vcm - 0.011 vdd. Every valid int has fallen well below it when cds
+rises, and a channel at 2.5 nA climbs back past it about 4 us after the reset opens.

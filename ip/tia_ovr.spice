@@ -14,13 +14,15 @@ XB2 vpo vpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 
 
 * high threshold
 * vh is taken to vcm during the reset with its plates at vss and vdd. The first plate then
-* rises with rstb and the second falls with cds, so vh sits near vcm + 0.03 vdd while the
-* clamp holds and near vcm + 0.26 vdd from the clamp release on.
+* rises with rstb and the second falls with cds, so vh sits near vcm - 0.011 vdd while the
+* clamp holds and near vcm + 0.26 vdd from the clamp release on. A valid int has fallen
+* well below vcm by the time cds rises, and one at 2.5 nA climbs back past vcm - 20 mV
+* about 4 us after the reset opens, early enough to settle before the clamp release.
 XPH1 vh rst vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPH2 vh rstb vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCHA vh rstb sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF
-XCHB vh cdsb sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 $ 66 fF
-XCHS vh vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 133 fF
+XCHB vh cdsb sky130_fd_pr__cap_mim_m3_1 w=6.13 l=6.13 $ 79 fF
+XCHS vh vss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ 120 fF
 
 * low threshold, about 0.18 vdd once the reset opens
 XPL vl rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -35,11 +37,13 @@ XCLS vl vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ 157 fF
 XRH1 rph vpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, about 2 nA
 XRH2 gh2 vpo rph vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDH2 gh2 gh2 gh1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCH2 gh2 vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF, so a follower that turns on cannot lift its own gate
 XDH1 gh1 gh1 th vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ S1 times 20
 XDH0 th gh1 vcm vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ S2 times 20
 XRL1 rpl vpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRL2 gl2 vpo rpl vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDL2 gl2 gl2 gl1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCL2 gl2 vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF
 XDL1 gl1 gl1 tl vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ S2 times 20
 XDL0 tl gl1 gl0 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ S1 times 20
 XDLB gl0 gl0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stands in for int at the low threshold
@@ -89,7 +93,7 @@ XCQ q vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF
 XG7 qb q vdd vss tia_ovr_inv
 XG8 over qb setb vdd vss tia_ovr_nand
 
-* s3 opens as soon as the latch sets
+* s3 opens as soon as the flag sets
 XG9 tm midb q vdd vss tia_ovr_nor
 
 * t-switch gate, full strength in the reset
@@ -106,10 +110,11 @@ XG11 preh q hi vdd vss tia_ovr_nand
 XG12 prel q lo vdd vss tia_ovr_nand
 XPE pump pumpb ts vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPF pf window pump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPFS pf vpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 25 nA, 0.25 V/us
-XPS1 ps vpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, about 2.5 nA, 22 mV/us
+XPFS pf vpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4 $ 100 nA, 0.6 V/us
+XPS1 ps vpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, about 2.5 nA, 15 mV/us
 XPS2 pump vpo ps vdd sky130_fd_pr__pfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCT ts vss sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF sets the pump's slew
+XCC int ts sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, ts follows int by a third while parked
 XFH fh preh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XFHN fh gh2 ts vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to its diode
 XFL fl prel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
