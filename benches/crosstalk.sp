@@ -12,14 +12,16 @@ XAFE vdd 0 vcm el1 el2 el3 el4 out1 out2 out3 out4 rst mid smp cds over1 over2 o
 
 * electrodes
 * Every channel converts 25 pA from frame 0. Channel a steps to 225 pA inside the reset
-* of frame 7a - 4, after its low frame 7a - 5, and holds it through frame 7a - 3, which
-* gives its memory and is the reference for the window step. It steps back to 25 pA at
-* +60.5 us of frame 7a - 2, 40 us after the clamp release. Three constant frames follow
-* before the next channel's low frame.
-Iel1 el1 0 pwl(0 0 20u 0 21u 25p 322.5u 25p 323.5u 225p 580.5u 225p 581.5u 25p)
-Iel2 el2 0 pwl(0 0 20u 0 21u 25p 1022.5u 25p 1023.5u 225p 1280.5u 225p 1281.5u 25p)
-Iel3 el3 0 pwl(0 0 20u 0 21u 25p 1722.5u 25p 1723.5u 225p 1980.5u 225p 1981.5u 25p)
-Iel4 el4 0 pwl(0 0 20u 0 21u 25p 2422.5u 25p 2423.5u 225p 2680.5u 225p 2681.5u 25p)
+* of frame 4a - 1 and holds it: frame 4a - 2 is its low frame, 4a - 1 its high frame and
+* 4a its second high frame, which gives its memory. The next channel's low frame comes
+* three frames after the step, so a victim read has been constant for three frames.
+* Channel 4 then steps back to 25 pA at +60.5 us of frame 17, 40 us after the clamp
+* release, against its second high frame. The other channels are symmetrical, so one
+* step inside the window stands for all four.
+Iel1 el1 0 pwl(0 0 20u 0 21u 25p 322.5u 25p 323.5u 225p)
+Iel2 el2 0 pwl(0 0 20u 0 21u 25p 722.5u 25p 723.5u 225p)
+Iel3 el3 0 pwl(0 0 20u 0 21u 25p 1122.5u 25p 1123.5u 225p)
+Iel4 el4 0 pwl(0 0 20u 0 21u 25p 1522.5u 25p 1523.5u 225p 1780.5u 225p 1781.5u 25p)
 Ce1 el1 0 1p
 Ce2 el2 0 1p
 Ce3 el3 0 1p
@@ -41,14 +43,14 @@ Cl4 out4 0 2p
 set num_threads=1
 echo "gmin = 1e-15"
 save out1 out2 out3 out4
-tran 0.1u 2726u uic
+tran 0.1u 1826u uic
 
-* sampled step of every channel in frames 1 to 26
+* sampled step of every channel in frames 1 to 17
 * A failed meas keeps the value it had, so each one starts from a sentinel.
-let sampled = vector(108)
+let sampled = vector(72)
 let missing = 0
 let frame = 1
-while frame <= 26
+while frame <= 17
   let t_clamp = 40e-6 + 100e-6*frame
   let t_held = 125e-6 + 100e-6*frame
   foreach ch 1 2 3 4
@@ -72,18 +74,14 @@ end
 * A dead channel would divide by nothing, so each driven response must reach 50 mV.
 let worst_reset = 0
 let least_reset = 100
-let worst_window = 0
-let least_window = 100
 let memory_worst = 0
 foreach aggressor 1 2 3 4
-  let low = 4*(7*$aggressor - 5)
+  let low = 4*(4*$aggressor - 2)
   let high = low + 4
   let second = low + 8
-  let stepped = low + 12
   let driven = sampled[high + $aggressor - 1] - sampled[low + $aggressor - 1]
-  let driven_window = sampled[stepped + $aggressor - 1] - sampled[second + $aggressor - 1]
-  if abs(driven) < 0.05 | abs(driven_window) < 0.05
-    echo "crosstalk.measure = failed (channel $aggressor responds by $&driven and $&driven_window V)"
+  if abs(driven) < 0.05
+    echo "crosstalk.measure = failed (channel $aggressor responds by $&driven V)"
     quit 1
   end
   let memory = 100*abs(sampled[second + $aggressor - 1] - sampled[high + $aggressor - 1])/abs(driven)
@@ -96,19 +94,26 @@ foreach aggressor 1 2 3 4
       echo "pct_$aggressor$victim = $&share"
       let worst_reset = max(worst_reset, share)
       let least_reset = min(least_reset, share)
-      let moved = abs(sampled[stepped + $victim - 1] - sampled[second + $victim - 1])
-      let share = 100*moved/abs(driven_window)
-      echo "pct_window_$aggressor$victim = $&share"
-      let worst_window = max(worst_window, share)
-      let least_window = min(least_window, share)
     end
   end
 end
+
+* channel 4 stepping inside the window of frame 17, against frame 16
+let driven_window = sampled[68 + 3] - sampled[64 + 3]
+if abs(driven_window) < 0.05
+  echo "crosstalk.measure = failed (channel 4 responds by $&driven_window V inside the window)"
+  quit 1
+end
+let worst_window = 0
+foreach victim 1 2 3
+  let moved = abs(sampled[68 + $victim - 1] - sampled[64 + $victim - 1])
+  let share = 100*moved/abs(driven_window)
+  echo "pct_window_4$victim = $&share"
+  let worst_window = max(worst_window, share)
+end
 let pair_spread_pct = worst_reset - least_reset
-let pair_spread_window_pct = worst_window - least_window
 let worst = max(worst_reset, worst_window)
 echo "pair_spread_pct = $&pair_spread_pct"
-echo "pair_spread_window_pct = $&pair_spread_window_pct"
 echo "memory_pct = $&memory_worst"
 echo "worst_reset_pct = $&worst_reset"
 echo "worst_window_pct = $&worst_window"

@@ -127,7 +127,14 @@ foreach case 3 5
   end
   echo "moved_pct_$case = $&moved"
   let worst_pct = max(worst_pct, moved)
+  if $case = 3
+    let step_pct = moved
+  else
+    let constant_pct = moved
+  end
 end
+echo "step_pct = $&step_pct"
+echo "constant_pct = $&constant_pct"
 echo "worst_pct = $&worst_pct"
 
 * every channel in the frame after each case, signed, and no flag there

@@ -2,13 +2,17 @@ Design review
 =============
 
 The plan was reviewed before design work, a second review of the plan followed, the
-first cut was reviewed once it converted at every corner (R9 to R19), and the drawn core
-was reviewed once it signed off (R20 to R27). The table
+first cut was reviewed once it converted at every corner (R9 to R19), the drawn core
+was reviewed once it signed off (R20 to R27), and the overload change was reviewed
+before it was built (R28 to R32). The table
 keeps every finding with its severity, the fix and the bench or run that covers it.
 Unless a row says otherwise, its figures come from the runs of
 `signoff run signoff/dipico_tia.toml` and `signoff run signoff/tia_core.toml` that the
 clean-clone .ci/run made on commit ad5ecd2, with the drawn core extracted and the other blocks as schematics. The stability
 bench uses the schematic halves, and the startup bench only tia_ref and tia_bias.
+Rows R28 to R32 take their figures from `signoff run signoff/dipico_tia.toml` on commit
+8fec408 in the work tree, with the core as redrawn for the park lines and the 10 um by
+4 um inputs, extracted, and tia_ovr and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -302,3 +306,61 @@ bench uses the schematic halves, and the startup bench only tia_ref and tia_bias
        the requests pause.
      - the logic bench checks the reset state with no clock. A restart with the supply
        kept up was not simulated.
+   * - R28
+     - A closed loop moves the tail too: a channel at 2.5 nA delivers about 83 nA of
+       output current, and when it stops integrating inside the window the tail moves
+       by about 1.2 mV, 1.4 to 1.9% of a 125 pA reading, whatever the park does.
+     - serious
+     - tia_ovr compares every int with a high and a low threshold. While the clamp holds,
+       the high threshold is vcm - 0.011 vdd, so currents above about 1 nA are parked
+       before the window opens, and from the clamp release it is vcm + 0.26 vdd. The
+       benches print every case on its own.
+     - overload_whole (the project's 0.5%): 0.38% at tt, 0.97% at slow and 0.35% at
+       fast, missed at slow (three channels at 2.5 nA). overload_late (1%): the step to
+       2.5 nA reads 1.21%, 1.23% and 1.03%, missed, and the constant current 0.23, 0.33
+       and 0.09%. Both stay in signoff/pending with the variants of doc/failures.rst.
+       The thresholds read -7.0, -5.2 and -7.1 mV from vcm while the clamp holds and
+       1.282, 1.235 and 1.324 V after it (ovr).
+   * - R29
+     - Walking int back to vcm at 0.2 V/us makes the half sink 0.27 uA, so the electrode
+       rises about 17 mV and the tail moves 4 mV, and a clocked park acts too late.
+     - serious
+     - Continuous comparators set a charged park flag without a clock. S3 opens first,
+       and ts starts from a copy of S1 and S2 at about 0.1 nA of switch current. It is
+       pumped at 0.6 V/us before the clamp release and at 15 mV/us inside the window,
+       only while int is still past its threshold, and int is coupled onto ts through
+       50 fF, so that an overshoot lets int fall only until the switch current matches
+       the electrode current. The return to vcm is left to the next reset.
+     - overload_late as above. The response from a threshold to the flag is 0.27 us at
+       tt, 0.39 us at slow and 0.17 us at fast for 2.5 nA (overload_response, the
+       project's 1 us). The first park drive threw int back to vcm, and the latch of
+       the first cut flipped by itself in ngspice (doc/failures.rst).
+   * - R30
+     - A per-channel reset on the start-level switches throws the shift plate with a slow
+       edge while S1 and S2 are still open, and pushes int 0.34 V up.
+     - serious
+     - The start-level switches stay on the shared rst, and tia_ovr drives only the
+       T-switch lines ts and tm of each channel.
+     - The fault start_level_on_park wires the start-level switches to channel 1's ts,
+       and overload_late must fail with it.
+   * - R31
+     - With S1 and S2 partly on, the feedback factor has a pole and a zero 30 times
+       apart, and the loop has about 30 degrees of margin for R(S1 + S2) of 1 to
+       10 MOhm.
+     - moderate
+     - The stability bench holds S1 and S2 at DC gate levels with S3 open, reads R from
+       the operating point and prints the margin at 1, 3, 10, 50 and 200 MOhm.
+     - parked_stability (the project's 45 degrees from 10 MOhm up): 28.4, 34.1 and 27.1
+       degrees at 10 MOhm, 73.5, 75.3 and 72.5 degrees at 200 MOhm (schematic halves,
+       5 mV across the switches), missed and in signoff/pending.
+   * - R32
+     - A late case timed by its current step never reaches the threshold at some
+       corners, and a crossing just before the fall of smp could go unflagged.
+     - moderate
+     - The late cases are timed by corner and print their crossing times, and the
+       late-crossing bench fails when a case does not cross late. over_k is high while
+       the channel is parked or its int is past a threshold.
+     - late: the step crosses at +97.1, +97.2 and +97.1 us and the constant current at
+       +98.4, +96.3 and +99.4 us. overload_flags and overload_flags_late: no wrong flag
+       at the fall of smp in any case or the frame after it. overload_no_trip: no flag
+       at 0 or 250 pA at any corner (gain).

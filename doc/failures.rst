@@ -733,3 +733,60 @@ the extracted core (the overload bench of the first whole sign-off run after tia
 landed), and by 3.6% on the schematic with the faster park drive. The threshold while the
 clamp holds is now vcm - 0.011 vdd. Every valid int has fallen well below it when cds
 rises, and a channel at 2.5 nA climbs back past it about 4 us after the reset opens.
+
+Overload rows missed at the slow and fast corners
+-------------------------------------------------
+
+The park drive was tried in the variants below, each with `signoff sim` of the overload
+and late-crossing benches on a scratch copy (schematic, all blocks). Each cell gives the
+largest change of a victim's reading, in percent of it, over the whole-frame cases
+(overload_whole, the project's 0.5%) and over the late crossings (overload_late, 1%).
+The late cases were retimed between the fourth and fifth variants, so that the step
+crosses about 4 us before the fall of smp at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Whole frame, tt / slow / fast
+     - Late, tt / slow / fast
+   * - first cut: early threshold vcm + 64 mV, 25 nA fast pump, no coupling
+     - 0.33 / not run / not run
+     - 0.91 / not run / not run
+   * - 50 fF from int to ts
+     - 1.09 / not run / not run
+     - 0.64 / not run / not run
+   * - 30 fF, 50 nA fast pump
+     - 0.33 / 3.59 / 0.33
+     - 0.81 / not run / not run
+   * - early threshold vcm - 0.011 vdd
+     - 0.33 / 0.49 / not run
+     - 1.27 / 0.86 / not run
+   * - 50 fF
+     - 0.33 / 0.75 / 0.32
+     - 0.61 / 0.83 / the constant current crossed too early
+   * - 100 nA fast pump, late cases retimed
+     - 0.33 / 0.68 / 0.32
+     - 0.83 / 0.85 / 1.24
+   * - 300 fF on the follower gate lines (kept)
+     - 0.36 / 0.61 / 0.32
+     - 0.92 / 0.86 / 1.25
+   * - 30 fF again
+     - 0.36 / 0.82 / 0.32
+     - 0.96 / 0.89 / 1.41
+   * - the fast pump inside the window too
+     - not run
+     - 1.99 / 0.85 / 1.16
+
+The first cut gave 1.11 / 12.7 / 0.35% and 1.18 / 1.39 / 2.31% on the extracted core in
+the first whole sign-off run after tia_ovr landed, in which the constant current at
+slow did not cross at all.
+
+The whole-frame miss at slow is three channels at 2.5 nA, which cross the early
+threshold latest. The late miss at fast is the constant current. Its park starts
+inside the last 8 us of the window, the start level couples about 40 mV onto int
+through the 50 fF, and int is still falling at up to 70 mV/us when smp falls. A victim
+reads the aggressor's output current at the fall of smp against that at the clamp
+release, so a park that ends before smp falls costs far less than one still moving
+then (0.25% for the same current crossing at +83 us). The plan's remaining lever is a
+tail regulated from the shared mirror, which was not tried.

@@ -271,3 +271,12 @@ a diode of their own raised the follower term from 0.110 to 0.133 pA at tt, and 
 estimate from the 0.829 pA of the run of commit 9654812. The estimate is above the
 plan's 0.8 pA for the extracted core and below the specification's 1 pA, and the
 stretch row of 0.5 pA stays missed.
+
+Inputs of 10 um by 4 um again
+-----------------------------
+
+tia_ovr keeps every loop closed under overload, so the inputs went back to 10 um by
+4 um with C_L kept at 1.0 pF. `signoff run signoff/dipico_tia.toml` on commit 8fec408
+(extracted core) gives 0.580 pA at tt and 0.566 pA at slow, with a loop term of 0.518 pA
+and an in-band term of 0.200 pA at tt and C_sum at 1.228 pF. The estimate meets the
+plan's 0.6 pA for these inputs, and the stretch row of 0.5 pA stays missed.

@@ -62,7 +62,7 @@ def test_command_line(capsys):
 def test_project_netlists_place_four_sample_and_holds():
     circuits = block_area.read_subcircuits(sorted((ROOT / "ip").glob("*.spice")))
     counts = block_area.block_counts("tia_afe", circuits)
-    assert counts == {"tia_ref": 1, "tia_bias": 1, "tia_core": 1, "tia_sh": 4}
+    assert counts == {"tia_ref": 1, "tia_bias": 1, "tia_core": 1, "tia_sh": 4, "tia_ovr": 1}
 
 
 # rejected input

@@ -186,7 +186,7 @@ def main(argv=None):
         description="Estimate the area of the blocks that are not drawn from their devices.")
     parser.add_argument("netlists", nargs="+", help="SPICE files of the blocks")
     parser.add_argument("--top", default="tia_afe", help="cell that places the blocks")
-    parser.add_argument("--drawn", type=parse_drawn, default=("tia_core", 30330.0),
+    parser.add_argument("--drawn", type=parse_drawn, default=("tia_core", 31234.0),
                         help="drawn block and its area, CELL=AREA_UM2")
     args = parser.parse_args(argv)
 

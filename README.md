@@ -5,85 +5,89 @@ chip in SKY130 at 1.8 V. Each channel holds its electrode at vcm = 0.8 V and int
 the oxidation current on a 40 fF MIM capacitor for 80 us of every 100 us frame, which
 gives 1.95 mV/pA at its sampled output (full scale 250 pA). The four integrators share
 one folded-cascode OTA half at vcm (the half-shared OTA), and each output is read
-through a correlated double sampling hold and an NMOS source follower. A small
+through a correlated double sampling hold and an NMOS source follower. An overload
+detector (tia_ovr) parks a channel whose int leaves its range by bringing its T-switch
+partly on, so that its loop stays closed and the shared tail keeps still. A small
 sequencer, placed and routed by the stock OpenROAD flow (flow/), makes the reset, clamp
 and sample phases from a 1 MHz clock. The OTA and the four integrators (tia_core,
-30330 um2) are drawn in Magic by layout/tia_core.tcl.
+31234 um2) are drawn in Magic by layout/tia_core.tcl.
 
 ```
  vdd ──────────────────────────────────────────────────────────────────────────────
-        ┌─────────┐ iref ┌──────────┐ vbn vbnc vbp vbpc vbc   vbsf
-        │ tia_ref │─────▶│ tia_bias │──────────┬─────────────────┐
-        └─────────┘      └──────────┘          ▼                 ▼
-              ┌────────────── tia_core ─────────────────────┐
- vcm ────────▶│ tia_ota: shared half (gate at vcm, tail,     │
-              │          mirror) and four inverting halves   │
+        ┌─────────┐ iref ┌──────────┐ vbn vbnc vbp vbpc vbc   vbsf  vbo
+        │ tia_ref │─────▶│ tia_bias │──────────┬─────────────────┬─────┐
+        └─────────┘      └──────────┘          ▼                 ▼     │
+              ┌────────────── tia_core ─────────────────────┐          │
+ vcm ────────▶│ tia_ota: shared half (gate at vcm, tail,     │          │
+              │          mirror) and four inverting halves   │          │
  el1 ──┬─────▶│ tia_int 1: Cint, C_L, T-switch, start level ─│── int1 ─▶ tia_sh ─▶ out1
  1 pF ═╡      │ tia_int 2 to 4, the same                     │── int2..4 ─▶ tia_sh ─▶ out2..4
-(bench)       └──────────────────────────────────────────────┘
+(bench)       └──────────────▲───────────────────────────────┘          │
+                             │ ts1..4 tm1..4            int1..4          ▼
+                             └──────────────── tia_ovr ◀──────── rst mid smp cds
+                                                  └──▶ over1..4
  clk rst_n phi_rst phi_smp ──▶ tia_seq ──▶ buf_4 ──▶ rst mid smp cds
 ```
 
 ## Results
 
-The figures come from the runs of `signoff run signoff/tia_core.toml` and `signoff run
-signoff/dipico_tia.toml` that the clean-clone .ci/run made on commit ad5ecd2, the model
-and flow benches included. Rows on the extracted core simulate tia_core from its drawn
-layout (capacitance only) with the other blocks as schematics, which carry junction
-areas and estimated wire loads. In that run tia_core.toml ended in SIGNOFF PASS, and
-dipico_tia.toml in SIGNOFF OPEN, with 31 of the 32 items of its spec check passed and
-overrange_one open on the pending list. Every planted fault was caught. The limits of
-the first table are the specification's.
+The figures come from `signoff run signoff/dipico_tia.toml` and `signoff run
+signoff/tia_core.toml` on commit 8fec408 in the work tree, the model and flow benches
+included. Rows on the extracted core simulate tia_core from its drawn layout
+(capacitance only) with the other blocks, tia_ovr among them, as schematics, which carry
+junction areas and estimated wire loads. In that run tia_core.toml ended in SIGNOFF
+PASS, and dipico_tia.toml failed only the three rows of the project's own that stand in
+signoff/pending. The limits of the first table are the specification's.
 
 | Row | Limit | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
-| function_typical | at most 5% | 3.38% | tt | extracted core | frame |
+| function_typical | at most 5% | 3.04% | tt | extracted core | frame |
 | function | at most 20% | 16.4% | worst of three, slow (fast 13.5%) | extracted core | frame |
-| gain_min | at least 1.6 mV/pA | 1.681 mV/pA | slow | extracted core | gain |
-| gain_max | at most 2.4 mV/pA | 2.273 mV/pA | fast (tt 1.948 mV/pA) | extracted core | gain |
-| crosstalk | at most 0.5% | 0.066% | fast (tt 0.063%, slow 0.053%) | extracted core | crosstalk |
-| psr_1k | at most 1 mV | 0.113 mV | fast | extracted core | psr_1k |
-| psr_10k | at most 1 mV | 0.160 mV | fast, worst phase of four rippled transients | extracted core | psr_10k |
-| leakage | at most 1 pA | 0.240 pA | fast | extracted core | leakage |
-| offset_ch1 to offset_ch4 | sigma at most 5 mV | 1.96 to 2.17 mV | tt, 30 samples | extracted core | offset |
-| noise (estimate) | at most 1 pA rms | 0.832 pA rms | tt (slow 0.829) | extracted core | noise |
-| power | at most 20 uW | 17.7 uW | tt | extracted core | frame |
-| stability_reset | at least 60 deg | 70.7 deg | slow | schematic | stability |
-| stability_integrate | at least 60 deg | 89.2 deg | tt | schematic | stability |
-| core_stability | at least 60 deg | 69.4 deg | slow | extracted core | core |
-| startup | at most 100 us | 28.5 us | slow | schematic | startup |
-| linearity (stretch) | at most 0.5% FS | 0.0069% FS | tt | extracted core | linearity |
-| noise_stretch (stretch) | at most 0.5 pA rms | 0.832 pA rms, missed | tt | extracted core | noise |
-| model_gain | at most 3% | 0.042% | slow (tt 0.0012%, fast 0.0023%) | model against extracted core | model |
+| gain_min | at least 1.6 mV/pA | 1.680 mV/pA | slow | extracted core | gain |
+| gain_max | at most 2.4 mV/pA | 2.266 mV/pA | fast (tt 1.946 mV/pA) | extracted core | gain |
+| crosstalk | at most 0.5% | 0.184% | slow, step inside the window (tt 0.155%, fast 0.144%; step in the reset 0.056 to 0.072%) | extracted core | crosstalk |
+| psr_1k | at most 1 mV | 0.266 mV | fast (tt 0.246 mV, slow 0.231 mV) | extracted core | psr_1k |
+| psr_10k | at most 1 mV | 0.653 mV | fast, worst phase of four rippled transients (tt 0.625 mV, slow 0.602 mV) | extracted core | psr_10k |
+| leakage | at most 1 pA | 0.275 pA | fast | extracted core | leakage |
+| offset_ch1 to offset_ch4 | sigma at most 5 mV | 0.58 to 0.80 mV | tt, 30 samples | extracted core | offset |
+| noise (estimate) | at most 1 pA rms | 0.580 pA rms | tt (slow 0.566) | extracted core | noise |
+| power | at most 20 uW | 18.2 uW | tt | extracted core | frame |
+| stability_reset | at least 60 deg | 69.1 deg | slow | schematic | stability |
+| stability_integrate | at least 60 deg | 89.3 deg | tt | schematic | stability |
+| core_stability | at least 60 deg | 66.7 deg | slow | extracted core | core |
+| startup | at most 100 us | 28.1 us | slow | schematic | startup |
+| linearity (stretch) | at most 0.5% FS | 0.044% FS | tt | extracted core | linearity |
+| noise_stretch (stretch) | at most 0.5 pA rms | 0.580 pA rms, missed | tt | extracted core | noise |
+| model_gain | at most 3% | 0.13% | fast (tt 0.037%, slow 0.082%) | model against extracted core | model |
 | logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | RTL and gate netlist | Icarus | logic |
 | flow_violations | 0 | 0 | sky130hd | flow | flow |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.562 ns, 0.114 ns | slow, fast, 5% derate | flow | flow |
 | flow_derate | at least 5% | 5% | | flow | flow |
 
-The project's configuration adds the rows below, whose limits are the project's.
+The project's configuration adds the rows below, whose limits are the project's. Victims
+convert 125 pA in every overload case.
 
 | Row | Limit | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
-| zero_level_typical | at most 4 mV | 3.51 mV | tt | extracted core | gain |
-| zero_level | at most 6 mV | 4.16 mV | slow (fast 4.14 mV) | extracted core | gain |
-| overrange_one | at most 1% | 1.72%, missed | fast (tt 1.09%, slow 1.12%) | extracted core | overrange |
-| overrange_recovery_typical | at most 2.5% | 0.065% | tt | extracted core | overrange |
-| overrange_recovery | at most 5% | 0.19% | slow (fast 0.029%) | extracted core | overrange |
+| zero_level_typical | at most 4 mV | 2.89 mV | tt | extracted core | gain |
+| zero_level | at most 6 mV | 4.08 mV | slow (fast 2.00 mV) | extracted core | gain |
+| overload_whole | at most 0.5% | 0.97%, missed | slow, three channels at 2.5 nA (tt 0.38%, fast 0.35%) | extracted core | overrange |
+| overload_late | at most 1% | 1.23%, missed | slow, step to 2.5 nA (tt 1.21%, fast 1.03%; constant current 0.09 to 0.33%) | extracted core | late |
+| overload_after, overload_after_late | at most 1% | 0.27% | slow | extracted core | overrange, late |
+| overload_flags, overload_flags_late | 0 | 0 | every case and the frame after it | extracted core | overrange, late |
+| overload_no_trip | 0 | 0 | 0 and 250 pA, every corner | extracted core | gain |
+| overload_response | at most 1 us | 0.39 us | slow (tt 0.27 us, fast 0.17 us) | schematic | ovr |
+| parked_stability | at least 45 deg | 27.1 deg, missed | fast, R(S1 + S2) = 10 MOhm (tt 28.4, slow 34.1) | schematic | stability |
 | hold_droop | at most 0.1 mV | 0.0088 mV | fast | schematic | sh |
-| output_hold | at most 0.2 mV | 0.0147 mV | fast (tt 0.0137 mV, slow 0.0094 mV) | extracted core | gain |
+| output_hold | at most 0.2 mV | 0.0116 mV | fast (tt 0.0107 mV, slow 0.0097 mV) | extracted core | gain |
 | hold_droop_low_supply | at most 0.1 mV | 0.0020 mV | fast at 1.62 V | schematic | sh |
 
-The held outputs are valid from +102.5 to +108.5 us of the frame, through the next
-frame's reset. Earlier runs read overrange_one as 0.075 to 0.65%, because the next reset
-moved the follower bias and masked the error at the reading time. The follower sinks now
-have a bias of their own, and the error shows in full. With two channels at 2.5 nA the
-other two lose 73 to 80% of their readings (two_high_pct).
-
-Of the 17.7 uW at tt in the power run of commit ad5ecd2, tia_core draws 11.6 uW, the
-four sample-and-holds 3.6 uW, tia_bias 1.2 uW, tia_seq 0.75 uW and tia_ref 0.40 uW
-(`make power`, extracted core and schematics). The blocks that are not drawn are
-estimated at 19050 um2 from their devices (`make area`). doc/datasheet.md gives these
-and the other figures, with the run behind each.
+The whole-frame cases are one channel at 2.5 nA, 10 nA and -250 pA, and two and three
+channels at 2.5 nA. tia_ovr parks a channel whose int passes vcm - 0.011 vdd while the
+clamp holds, vcm + 0.26 vdd after it, or 0.18 vdd, and flags it on over_k. The plan's
+noise and offset aims for the 10 um by 4 um inputs (0.6 pA and 1.2 mV) are met on the
+extracted core. Power is 18.2 uW at tt against the plan's 18.5 uW for the macro with
+tia_ovr.
 
 ## Open items
 
@@ -93,13 +97,15 @@ the design stay open.
 
 | Item | State |
 |---|---|
-| overrange_one | one channel at 2.5 nA moves every other channel by 1.09% at tt, 1.12% at slow and 1.72% at fast, against the project's 1%, after four recorded attempts. Inputs small enough to meet it put the noise estimate over the specification's 1 pA, and a per-channel overload reset is the remaining lever (doc/failures.rst) |
+| overload_whole | three channels at 2.5 nA move the fourth by 0.97% at slow, against the project's 0.5%, because at slow they are parked last before the clamp release; nine variants of the park drive are recorded (doc/failures.rst) |
+| overload_late | a step to 2.5 nA late in the window moves the others by 1.03 to 1.23%, against the project's 1%, because a channel that stops integrating inside the window changes the tail; a tail regulated from the shared mirror was not tried |
+| parked_stability | the parked loop has 27 to 34 degrees at R(S1 + S2) = 10 MOhm with the switches in their linear region, against the project's 45 |
 | clock_edges | with 2 ns clock edges the frame bench on the flow's netlist reads windows of 75 to 83 us, for a cause that is not settled, so the benches and the datasheet keep 0.2 ns edges (doc/failures.rst) |
-| noise_plan | the noise estimate on the extracted core is about 0.83 pA at tt and slow, under the specification's 1 pA but over the plan's 0.8 pA (doc/noise.rst) |
-| overrange_mismatch | over 10 mismatch samples at tt one overranged channel moves the others by 0.68 to 3.35%, against the project's 1%, and the overranged channel's next frame reads up to 42.7% off (doc/mismatch.rst) |
-| zero_level_mismatch | the zero-current level reaches 4.53 mV over 10 mismatch samples at tt, against the project's 4 mV (doc/mismatch.rst) |
+| zero_level_mismatch | the zero-current level over 10 mismatch samples at tt against the project's 4 mV (doc/mismatch.rst) |
 
-The stretch row noise_stretch is missed as well, and it gates nothing.
+The stretch row noise_stretch is missed as well, and it gates nothing. doc/datasheet.md
+still gives the figures of the circuits of commit ad5ecd2, before tia_ovr and the
+10 um by 4 um inputs.
 
 ## Use
 
@@ -133,13 +139,13 @@ record their results in the documents.
 | `make area` | area estimate of the blocks that are not drawn (tools/block_area.py) |
 | `make replay` | the model bench at tt and one second of spikes on the model, which redraws doc/replay.png (doc/model.rst) |
 | `make crossings` | each block's shortest bench at the crossings that the ranges allow (doc/crossings.rst) |
-| `make mismatch` | crosstalk, gain, overrange and 10 kHz supply rejection over 10 mismatch samples (doc/mismatch.rst) |
+| `make mismatch` | crosstalk, gain, the overload and late-crossing cases, the overload detector and 10 kHz supply rejection over 10 mismatch samples (doc/mismatch.rst) |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block |
+| ip/ | one SPICE subcircuit a block (tia_ovr with its channel cell and gates) |
 | rtl/ | tia_seq.sv |
 | flow/ | settings, constraints and timing script of the stock OpenROAD flow for tia_seq (doc/flow.rst) |
 | model/ | real-number model, its bench decks and testbenches, the spike replay (doc/model.rst) |
@@ -148,4 +154,4 @@ record their results in the documents.
 | tools/ | gate-netlist converter, flow bench, logic bench, core loop bench, frame, transfer and layout plots, block area estimate, CI timing report |
 | signoff/ | configurations, the copied limits, the pending list |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design failures, noise, model, flow, crossings, mismatch, plots |
+| doc/ | datasheet, design review, design failures, bench and CI time, noise, model, flow, crossings, mismatch, plots |

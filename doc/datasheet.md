@@ -14,6 +14,11 @@ are simulated as schematics with junction areas and estimated wire loads. The se
 tia_seq is placed and routed from rtl/tia_seq.sv by the stock OpenROAD flow
 (doc/flow.rst), and its final netlist is simulated on the kit's standard-cell SPICE.
 
+The figures of this datasheet are those of the circuits of commit ad5ecd2, with inputs
+of 4 um by 1.5 um and without the overload detector tia_ovr. The present macro parks an
+overranged channel through tia_ovr and has inputs of 10 um by 4 um, and README.md gives
+its figures with their run.
+
 ## Block diagram
 
 ```
