@@ -120,3 +120,44 @@ is 0.79 to 0.88 pA, with the follower gain at 0.969 to 0.974, now that the noise
 holds the follower gate at the level the clamp leaves (doc/failures.rst). The sh bench
 keeps one output folder for its crossing runs, so the droop figures are read from the
 rows that `make crossings` printed.
+
+Overload detector and the redrawn core
+--------------------------------------
+
+`make crossings` was run again on commit 8fec408, with the core redrawn for the park
+lines and the 10 um by 4 um inputs (extracted) and tia_ovr as a schematic, and with
+tia_ovr's own bench added. The detector's thresholds and response at the crossings are
+below, each threshold read as the level of int at its flag on a slow ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_low_supply
+     - slow_passives_low
+     - fast_passives_high
+   * - High threshold while the clamp holds, from vcm (mV)
+     - -8.9
+     - -4.9
+     - -7.3
+   * - High threshold after the clamp release (V)
+     - 1.226
+     - 1.227
+     - 1.335
+   * - Low threshold (V)
+     - 0.277
+     - 0.275
+     - 0.355
+   * - Response to 2.5 nA, inside the window and while the clamp holds (us)
+     - 0.19, 0.14
+     - 0.38, 0.33
+     - 0.14, 0.07
+
+No over line rose in the gain bench's frames at 0 and 250 pA at any crossing
+(overload_no_trip), and gain, output hold, leakage, hold droop, start-up and the reset
+and integrating margins hold as before. The noise estimate is 0.604, 0.534 and 0.643 pA.
+Two rows miss. parked_stability reads 26.8, 29.4 and 31.8 degrees at 10 MOhm, as it
+does at the sign-off corners (signoff/pending). zero_level_typical, which is stated at tt
+only, reads 4.89 mV at slow_passives_low against its 4 mV, under the 6 mV of the other
+corners. The open-loop gain at the top of the swing is 58.3 dB at fast_low_supply,
+74.9 dB at slow_passives_low and 84.9 dB at fast_passives_high.

@@ -316,11 +316,11 @@ Rows R28 to R32 take their figures from `signoff run signoff/dipico_tia.toml` on
        before the window opens, and from the clamp release it is vcm + 0.26 vdd. The
        benches print every case on its own.
      - overload_whole (the project's 0.5%): 0.38% at tt, 0.97% at slow and 0.35% at
-       fast, missed at slow (three channels at 2.5 nA). overload_late (1%): the step to
-       2.5 nA reads 1.21%, 1.23% and 1.03%, missed, and the constant current 0.23, 0.33
-       and 0.09%. Both stay in signoff/pending with the variants of doc/failures.rst.
-       The thresholds read -7.0, -5.2 and -7.1 mV from vcm while the clamp holds and
-       1.282, 1.235 and 1.324 V after it (ovr).
+       fast, missed at slow (three channels at 2.5 nA). overload_late_step (1%): 1.21%,
+       1.23% and 1.03%, missed. overload_late_constant (1%): 0.23%, 0.33% and 0.09%.
+       The two missed rows stay in signoff/pending with the variants of
+       doc/failures.rst. The thresholds read -7.0, -5.2 and -7.1 mV from vcm while the
+       clamp holds and 1.282, 1.235 and 1.324 V after it (ovr).
    * - R29
      - Walking int back to vcm at 0.2 V/us makes the half sink 0.27 uA, so the electrode
        rises about 17 mV and the tail moves 4 mV, and a clocked park acts too late.
@@ -331,10 +331,11 @@ Rows R28 to R32 take their figures from `signoff run signoff/dipico_tia.toml` on
        only while int is still past its threshold, and int is coupled onto ts through
        50 fF, so that an overshoot lets int fall only until the switch current matches
        the electrode current. The return to vcm is left to the next reset.
-     - overload_late as above. The response from a threshold to the flag is 0.27 us at
-       tt, 0.39 us at slow and 0.17 us at fast for 2.5 nA (overload_response, the
-       project's 1 us). The first park drive threw int back to vcm, and the latch of
-       the first cut flipped by itself in ngspice (doc/failures.rst).
+     - overload_late_step and overload_late_constant as above. The response from a
+       threshold to the flag is 0.27 us at tt, 0.39 us at slow and 0.17 us at fast for
+       2.5 nA (overload_response, the project's 1 us). The first park drive threw int
+       back to vcm, and the latch of the first cut flipped by itself in ngspice
+       (doc/failures.rst).
    * - R30
      - A per-channel reset on the start-level switches throws the shift plate with a slow
        edge while S1 and S2 are still open, and pushes int 0.34 V up.
@@ -342,7 +343,8 @@ Rows R28 to R32 take their figures from `signoff run signoff/dipico_tia.toml` on
      - The start-level switches stay on the shared rst, and tia_ovr drives only the
        T-switch lines ts and tm of each channel.
      - The fault start_level_on_park wires the start-level switches to channel 1's ts,
-       and overload_late must fail with it.
+       and overload_late_constant must fail with it. In the fault run of 8fec408 the
+       victims of the late step moved by 98%, 113% and 88% at tt, slow and fast.
    * - R31
      - With S1 and S2 partly on, the feedback factor has a pole and a zero 30 times
        apart, and the loop has about 30 degrees of margin for R(S1 + S2) of 1 to

@@ -790,3 +790,17 @@ reads the aggressor's output current at the fall of smp against that at the clam
 release, so a park that ends before smp falls costs far less than one still moving
 then (0.25% for the same current crossing at +83 us). The plan's remaining lever is a
 tail regulated from the shared mirror, which was not tried.
+
+First crosstalk aggressor read low
+----------------------------------
+
+With tia_ovr in the macro, the crosstalk pairs of channel 1 as the aggressor read
+0.0099% while every other pair read 0.066%, and channel 1's memory read 0.064% against
+0.009 to 0.015% (`signoff sim ... crosstalk --corner tt`, extracted core, commit 20190c4).
+Channel 1 steps first, in the fourth frame after power-up. The 300 fF on the gate lines of
+tia_ovr's start-level followers was tied to vss and charged by the stacks' 2 nA, which
+took about 250 us, and the stack whose source sits at vcm drew a rising current from
+vcm over those frames. The capacitors now tie the lines to vdd, so they start at the
+supply and settle down through their diodes. The same bench on the schematic then gave
+0.0704% for channel 1 against channel 2 and 0.0691% back, pairs within 0.0013% and a
+memory of 0.0055%.

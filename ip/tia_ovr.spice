@@ -33,17 +33,20 @@ XCLS vl vss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ 157 fF
 * Each stack copies S1 and S2 twenty times over at about 2 nA, so ts reaches the level
 * where the T-switch carries about 0.1 nA. One stack has its source at vcm (int above
 * its range), the other on a diode near the low threshold (int below it). A follower
-* as large as the upper diode brings ts to that level at once.
+* as large as the upper diode brings ts to that level at once where the supply leaves it
+* room. At the slow corner it stops about 0.4 V short, and the pump does the rest. The
+* upper diodes are held by capacitors to vdd, not vss. From vss their 2 nA took about
+* 250 us to charge them after power-up, and the replica's current into vcm moved with it.
 XRH1 rph vpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, about 2 nA
 XRH2 gh2 vpo rph vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDH2 gh2 gh2 gh1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCH2 gh2 vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF, so a follower that turns on cannot lift its own gate
+XCH2 gh2 vdd sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF, so a follower that turns on cannot lift its own gate
 XDH1 gh1 gh1 th vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ S1 times 20
 XDH0 th gh1 vcm vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ S2 times 20
 XRL1 rpl vpo vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRL2 gl2 vpo rpl vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XDL2 gl2 gl2 gl1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCL2 gl2 vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF
+XCL2 gl2 vdd sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 300 fF
 XDL1 gl1 gl1 tl vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ S2 times 20
 XDL0 tl gl1 gl0 vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ S1 times 20
 XDLB gl0 gl0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ stands in for int at the low threshold

@@ -72,7 +72,8 @@ convert 125 pA in every overload case.
 | zero_level_typical | at most 4 mV | 2.89 mV | tt | extracted core | gain |
 | zero_level | at most 6 mV | 4.08 mV | slow (fast 2.00 mV) | extracted core | gain |
 | overload_whole | at most 0.5% | 0.97%, missed | slow, three channels at 2.5 nA (tt 0.38%, fast 0.35%) | extracted core | overrange |
-| overload_late | at most 1% | 1.23%, missed | slow, step to 2.5 nA (tt 1.21%, fast 1.03%; constant current 0.09 to 0.33%) | extracted core | late |
+| overload_late_step | at most 1% | 1.23%, missed | slow, step to 2.5 nA (tt 1.21%, fast 1.03%) | extracted core | late |
+| overload_late_constant | at most 1% | 0.33% | slow (tt 0.23%, fast 0.09%) | extracted core | late |
 | overload_after, overload_after_late | at most 1% | 0.27% | slow | extracted core | overrange, late |
 | overload_flags, overload_flags_late | 0 | 0 | every case and the frame after it | extracted core | overrange, late |
 | overload_no_trip | 0 | 0 | 0 and 250 pA, every corner | extracted core | gain |
@@ -87,7 +88,11 @@ channels at 2.5 nA. tia_ovr parks a channel whose int passes vcm - 0.011 vdd whi
 clamp holds, vcm + 0.26 vdd after it, or 0.18 vdd, and flags it on over_k. The plan's
 noise and offset aims for the 10 um by 4 um inputs (0.6 pA and 1.2 mV) are met on the
 extracted core. Power is 18.2 uW at tt against the plan's 18.5 uW for the macro with
-tia_ovr.
+tia_ovr. By block at zero current (`make power` on commit 20190c4), tia_core draws
+11.6 uW, the four sample-and-holds 3.6 uW, tia_bias 1.3 uW, tia_seq 0.69 uW, tia_ovr
+0.46 uW against the plan's 0.6 uW, and tia_ref 0.40 uW. The blocks that are not drawn
+are estimated at 30320 um2 from their devices (`make area`), tia_ovr at 12260 um2 of
+it.
 
 ## Open items
 
@@ -98,7 +103,7 @@ the design stay open.
 | Item | State |
 |---|---|
 | overload_whole | three channels at 2.5 nA move the fourth by 0.97% at slow, against the project's 0.5%, because at slow they are parked last before the clamp release; nine variants of the park drive are recorded (doc/failures.rst) |
-| overload_late | a step to 2.5 nA late in the window moves the others by 1.03 to 1.23%, against the project's 1%, because a channel that stops integrating inside the window changes the tail; a tail regulated from the shared mirror was not tried |
+| overload_late_step | a step to 2.5 nA late in the window moves the others by 1.03 to 1.23%, against the project's 1%, because a channel that stops integrating inside the window changes the tail; a tail regulated from the shared mirror was not tried |
 | parked_stability | the parked loop has 27 to 34 degrees at R(S1 + S2) = 10 MOhm with the switches in their linear region, against the project's 45 |
 | clock_edges | with 2 ns clock edges the frame bench on the flow's netlist reads windows of 75 to 83 us, for a cause that is not settled, so the benches and the datasheet keep 0.2 ns edges (doc/failures.rst) |
 | zero_level_mismatch | the zero-current level over 10 mismatch samples at tt against the project's 4 mV (doc/mismatch.rst) |
