@@ -106,7 +106,6 @@ the design stay open.
 | overload_late_step | a step to 2.5 nA late in the window moves the others by 1.03 to 1.23%, against the project's 1%, because a channel that stops integrating inside the window changes the tail; a tail regulated from the shared mirror was not tried |
 | parked_stability | the parked loop has 27 to 34 degrees at R(S1 + S2) = 10 MOhm with the switches in their linear region, against the project's 45 |
 | clock_edges | with 2 ns clock edges the frame bench on the flow's netlist reads windows of 75 to 83 us, for a cause that is not settled, so the benches and the datasheet keep 0.2 ns edges (doc/failures.rst) |
-| zero_level_mismatch | the zero-current level over 10 mismatch samples at tt against the project's 4 mV (doc/mismatch.rst) |
 
 The stretch row noise_stretch is missed as well, and it gates nothing. doc/datasheet.md
 still gives the figures of the circuits of commit ad5ecd2, before tia_ovr and the
