@@ -85,7 +85,8 @@ if reading_low < 0.15 | reading_high > 0.35
 end
 
 * crossing time of each case, from the start of its frame
-* Every figure is still printed when a case misses its timing, and the bench then fails.
+* A case that misses its timing counts in timing_misses, which a row holds at zero, and
+* every other figure is still printed.
 let t_step = 1e30
 let t_constant = 1e30
 meas tran t_step when v(over1)=$&supply/2 rise=1 from=341u to=426u
@@ -97,11 +98,11 @@ echo "cross_constant_us = $&cross_constant_us"
 let late_miss = 0
 if cross_step_us < 94.5 | cross_step_us > 98.5
   echo "late.step = crossed at +$&cross_step_us us, not 2 to 6 us before the fall of smp"
-  let late_miss = 1
+  let late_miss = late_miss + 1
 end
 if cross_constant_us < 88.5 | cross_constant_us > 100.5
   echo "late.constant = crossed at +$&cross_constant_us us, not in the last 12 us"
-  let late_miss = 1
+  let late_miss = late_miss + 1
 end
 
 * other channels in each case, in percent of their reference reading
@@ -152,9 +153,6 @@ foreach case 4 6
 end
 echo "after_pct = $&after_pct"
 echo "flag_errors = $&flag_errors"
-if late_miss > 0
-  echo "late.measure = failed (a late case did not cross late)"
-  quit 1
-end
+echo "timing_misses = $&late_miss"
 .endc
 .end

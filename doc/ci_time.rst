@@ -136,3 +136,18 @@ three corners at once then took 387 s (tt), 400 s (slow) and 342 s (fast), with 
 window at 80.000 us and the conversion error at 3.38%, 16.41% and 13.55%. The
 clean-clone run of ad5ecd2 then took 635 s, with frame runs of 340 to 365 s and 50.2
 time steps per second at tt.
+
+Overload detector in every bench
+--------------------------------
+
+The clean-clone `.ci/run` of commit f6b8196 summed 8852 s of bench time in 73 runs for
+dipico_tia.toml and took 2046 s on 8 cores, against 2432 s and 635 s for commit ad5ecd2.
+The frame bench ran at 19.9 time steps per second at tt against 50.2. Copies of
+psr_10k at tt, run side by side on this machine, took 60 s on the circuits of commit
+3036a95, 144 s on commit f6b8196, 100 s on f6b8196 with the core as a schematic, and
+54 s on f6b8196 with tia_ovr taken out and the T-switch lines driven from rst and mid.
+Without tia_ovr's coupling capacitors, park drive, comparator activity or its strong
+T-switch drivers the time stayed at 143 to 159 s. With `rusage all` the gain bench
+solves 3302 circuit equations with tia_ovr and 1724 without it. The time goes with
+tia_ovr's number of transistors, about 290, against about 350 in the rest of the
+analog macro. The budget of 3500 s is missed and stands in signoff/pending.

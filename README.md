@@ -74,6 +74,7 @@ convert 125 pA in every overload case.
 | overload_whole | at most 0.5% | 0.97%, missed | slow, three channels at 2.5 nA (tt 0.38%, fast 0.35%) | extracted core | overrange |
 | overload_late_step | at most 1% | 1.23%, missed | slow, step to 2.5 nA (tt 1.21%, fast 1.03%) | extracted core | late |
 | overload_late_constant | at most 1% | 0.33% | slow (tt 0.23%, fast 0.09%) | extracted core | late |
+| overload_late_timing | 0 | 0 | every corner: the step crosses at +97.1 to +97.2 us, the constant current at +96.3 to +99.4 us | extracted core | late |
 | overload_after, overload_after_late | at most 1% | 0.27% | slow | extracted core | overrange, late |
 | overload_flags, overload_flags_late | 0 | 0 | every case and the frame after it | extracted core | overrange, late |
 | overload_no_trip | 0 | 0 | 0 and 250 pA, every corner | extracted core | gain |
