@@ -150,4 +150,7 @@ Without tia_ovr's coupling capacitors, park drive, comparator activity or its st
 T-switch drivers the time stayed at 143 to 159 s. With `rusage all` the gain bench
 solves 3302 circuit equations with tia_ovr and 1724 without it. The time goes with
 tia_ovr's number of transistors, about 290, against about 350 in the rest of the
-analog macro. The budget of 3500 s is missed and stands in signoff/pending.
+analog macro. The clean-clone run of commit 157e2cd, which drops the start-up slowness
+of tia_ovr's follower lines, summed 7708 s of bench time and took 1640 s on 8 cores,
+with the frame bench at 21.9 time steps per second at tt. The budget of 3500 s is missed
+and stands in signoff/pending.

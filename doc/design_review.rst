@@ -10,9 +10,9 @@ Unless a row says otherwise, its figures come from the runs of
 `signoff run signoff/dipico_tia.toml` and `signoff run signoff/tia_core.toml` that the
 clean-clone .ci/run made on commit ad5ecd2, with the drawn core extracted and the other blocks as schematics. The stability
 bench uses the schematic halves, and the startup bench only tia_ref and tia_bias.
-Rows R28 to R32 take their figures from `signoff run signoff/dipico_tia.toml` on commit
-8fec408 in the work tree, with the core as redrawn for the park lines and the 10 um by
-4 um inputs, extracted, and tia_ovr and the other blocks as schematics.
+Rows R28 to R32 take their figures from the clean-clone .ci/run of commit 157e2cd, with
+the core as redrawn for the park lines and the 10 um by 4 um inputs, extracted, and
+tia_ovr and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -315,12 +315,12 @@ Rows R28 to R32 take their figures from `signoff run signoff/dipico_tia.toml` on
        the high threshold is vcm - 0.011 vdd, so currents above about 1 nA are parked
        before the window opens, and from the clamp release it is vcm + 0.26 vdd. The
        benches print every case on its own.
-     - overload_whole (the project's 0.5%): 0.38% at tt, 0.97% at slow and 0.35% at
-       fast, missed at slow (three channels at 2.5 nA). overload_late_step (1%): 1.21%,
-       1.23% and 1.03%, missed. overload_late_constant (1%): 0.23%, 0.33% and 0.09%.
+     - overload_whole (the project's 0.5%): 0.36% at tt, 0.95% at slow and 0.35% at
+       fast, missed at slow (three channels at 2.5 nA). overload_late_step (1%): 1.09%,
+       1.23% and 1.03%, missed. overload_late_constant (1%): 0.26%, 0.33% and 0.09%.
        The two missed rows stay in signoff/pending with the variants of
-       doc/failures.rst. The thresholds read -7.0, -5.2 and -7.1 mV from vcm while the
-       clamp holds and 1.282, 1.235 and 1.324 V after it (ovr).
+       doc/failures.rst. The thresholds read -2.6, -1.1 and -7.1 mV from vcm while the
+       clamp holds and 1.284, 1.239 and 1.324 V after it (ovr).
    * - R29
      - Walking int back to vcm at 0.2 V/us makes the half sink 0.27 uA, so the electrode
        rises about 17 mV and the tail moves 4 mV, and a clocked park acts too late.
@@ -332,7 +332,7 @@ Rows R28 to R32 take their figures from `signoff run signoff/dipico_tia.toml` on
        50 fF, so that an overshoot lets int fall only until the switch current matches
        the electrode current. The return to vcm is left to the next reset.
      - overload_late_step and overload_late_constant as above. The response from a
-       threshold to the flag is 0.27 us at tt, 0.39 us at slow and 0.17 us at fast for
+       threshold to the flag is 0.24 us at tt, 0.33 us at slow and 0.17 us at fast for
        2.5 nA (overload_response, the project's 1 us). The first park drive threw int
        back to vcm, and the latch of the first cut flipped by itself in ngspice
        (doc/failures.rst).
@@ -343,8 +343,10 @@ Rows R28 to R32 take their figures from `signoff run signoff/dipico_tia.toml` on
      - The start-level switches stay on the shared rst, and tia_ovr drives only the
        T-switch lines ts and tm of each channel.
      - The fault start_level_on_park wires the start-level switches to channel 1's ts,
-       and overload_late_constant must fail with it. In the fault run of 8fec408 the
-       victims of the late step moved by 98%, 113% and 88% at tt, slow and fast.
+       and overload_late_constant must fail with it. In the fault run it read 123.9% at
+       slow. At tt and fast the constant current then never crossed the threshold, which
+       overload_late_timing counts, and read 0.11% and 0.08%. The late step moved the
+       victims by 97%, 113% and 88%.
    * - R31
      - With S1 and S2 partly on, the feedback factor has a pole and a zero 30 times
        apart, and the loop has about 30 degrees of margin for R(S1 + S2) of 1 to
@@ -362,7 +364,7 @@ Rows R28 to R32 take their figures from `signoff run signoff/dipico_tia.toml` on
      - The late cases are timed by corner and print their crossing times, and the
        late-crossing bench fails when a case does not cross late. over_k is high while
        the channel is parked or its int is past a threshold.
-     - late: the step crosses at +97.1, +97.2 and +97.1 us and the constant current at
-       +98.4, +96.3 and +99.4 us. overload_flags and overload_flags_late: no wrong flag
+     - late: the step crosses at +97.2, +97.2 and +97.1 us and the constant current at
+       +98.4, +96.3 and +99.4 us, and overload_late_timing holds at zero. overload_flags and overload_flags_late: no wrong flag
        at the fall of smp in any case or the frame after it. overload_no_trip: no flag
        at 0 or 250 pA at any corner (gain).

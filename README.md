@@ -31,24 +31,24 @@ and sample phases from a 1 MHz clock. The OTA and the four integrators (tia_core
 
 ## Results
 
-The figures come from `signoff run signoff/dipico_tia.toml` and `signoff run
-signoff/tia_core.toml` on commit 8fec408 in the work tree, the model and flow benches
-included. Rows on the extracted core simulate tia_core from its drawn layout
-(capacitance only) with the other blocks, tia_ovr among them, as schematics, which carry
-junction areas and estimated wire loads. In that run tia_core.toml ended in SIGNOFF
-PASS, and dipico_tia.toml failed only the three rows of the project's own that stand in
-signoff/pending. The limits of the first table are the specification's.
+The figures come from the runs of `signoff run signoff/tia_core.toml` and `signoff run
+signoff/dipico_tia.toml` that the clean-clone .ci/run made on commit 157e2cd, the model
+and flow benches included. Rows on the extracted core simulate tia_core from its drawn
+layout (capacitance only) with the other blocks, tia_ovr among them, as schematics, which
+carry junction areas and estimated wire loads. In that run tia_core.toml ended in SIGNOFF
+PASS, and dipico_tia.toml in SIGNOFF OPEN, with its three missed rows on the pending
+list and all five planted faults caught. The whole run took 1640 s on 8 cores. The limits of the first table are the specification's.
 
 | Row | Limit | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
-| function_typical | at most 5% | 3.04% | tt | extracted core | frame |
-| function | at most 20% | 16.4% | worst of three, slow (fast 13.5%) | extracted core | frame |
+| function_typical | at most 5% | 3.11% | tt | extracted core | frame |
+| function | at most 20% | 16.4% | worst of three, slow (fast 13.6%) | extracted core | frame |
 | gain_min | at least 1.6 mV/pA | 1.680 mV/pA | slow | extracted core | gain |
-| gain_max | at most 2.4 mV/pA | 2.266 mV/pA | fast (tt 1.946 mV/pA) | extracted core | gain |
-| crosstalk | at most 0.5% | 0.184% | slow, step inside the window (tt 0.155%, fast 0.144%; step in the reset 0.056 to 0.072%) | extracted core | crosstalk |
-| psr_1k | at most 1 mV | 0.266 mV | fast (tt 0.246 mV, slow 0.231 mV) | extracted core | psr_1k |
-| psr_10k | at most 1 mV | 0.653 mV | fast, worst phase of four rippled transients (tt 0.625 mV, slow 0.602 mV) | extracted core | psr_10k |
-| leakage | at most 1 pA | 0.275 pA | fast | extracted core | leakage |
+| gain_max | at most 2.4 mV/pA | 2.268 mV/pA | fast (tt 1.945 mV/pA) | extracted core | gain |
+| crosstalk | at most 0.5% | 0.201% | slow, step inside the window (tt 0.163%, fast 0.148%; steps in the reset 0.055 to 0.072%) | extracted core | crosstalk |
+| psr_1k | at most 1 mV | 0.315 mV | tt (slow 0.234 mV, fast 0.266 mV) | extracted core | psr_1k |
+| psr_10k | at most 1 mV | 0.688 mV | fast, worst phase of four rippled transients (tt 0.652 mV, slow 0.605 mV) | extracted core | psr_10k |
+| leakage | at most 1 pA | 0.241 pA | fast | extracted core | leakage |
 | offset_ch1 to offset_ch4 | sigma at most 5 mV | 0.58 to 0.80 mV | tt, 30 samples | extracted core | offset |
 | noise (estimate) | at most 1 pA rms | 0.580 pA rms | tt (slow 0.566) | extracted core | noise |
 | power | at most 20 uW | 18.2 uW | tt | extracted core | frame |
@@ -56,9 +56,9 @@ signoff/pending. The limits of the first table are the specification's.
 | stability_integrate | at least 60 deg | 89.3 deg | tt | schematic | stability |
 | core_stability | at least 60 deg | 66.7 deg | slow | extracted core | core |
 | startup | at most 100 us | 28.1 us | slow | schematic | startup |
-| linearity (stretch) | at most 0.5% FS | 0.044% FS | tt | extracted core | linearity |
+| linearity (stretch) | at most 0.5% FS | 0.0043% FS | tt | extracted core | linearity |
 | noise_stretch (stretch) | at most 0.5 pA rms | 0.580 pA rms, missed | tt | extracted core | noise |
-| model_gain | at most 3% | 0.13% | fast (tt 0.037%, slow 0.082%) | model against extracted core | model |
+| model_gain | at most 3% | 0.083% | slow (tt 0.0071%, fast 0.0077%) | model against extracted core | model |
 | logic_bench, logic_reset | 0 each | 0 failures, 0 unknown outputs | RTL and gate netlist | Icarus | logic |
 | flow_violations | 0 | 0 | sky130hd | flow | flow |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.562 ns, 0.114 ns | slow, fast, 5% derate | flow | flow |
@@ -69,19 +69,19 @@ convert 125 pA in every overload case.
 
 | Row | Limit | Result | Where | Source | Bench |
 |---|---|---|---|---|---|
-| zero_level_typical | at most 4 mV | 2.89 mV | tt | extracted core | gain |
-| zero_level | at most 6 mV | 4.08 mV | slow (fast 2.00 mV) | extracted core | gain |
-| overload_whole | at most 0.5% | 0.97%, missed | slow, three channels at 2.5 nA (tt 0.38%, fast 0.35%) | extracted core | overrange |
-| overload_late_step | at most 1% | 1.23%, missed | slow, step to 2.5 nA (tt 1.21%, fast 1.03%) | extracted core | late |
-| overload_late_constant | at most 1% | 0.33% | slow (tt 0.23%, fast 0.09%) | extracted core | late |
+| zero_level_typical | at most 4 mV | 2.78 mV | tt | extracted core | gain |
+| zero_level | at most 6 mV | 4.06 mV | slow (fast 2.71 mV) | extracted core | gain |
+| overload_whole | at most 0.5% | 0.95%, missed | slow, three channels at 2.5 nA (tt 0.36%, fast 0.35%) | extracted core | overrange |
+| overload_late_step | at most 1% | 1.23%, missed | slow, step to 2.5 nA (tt 1.09%, fast 1.03%) | extracted core | late |
+| overload_late_constant | at most 1% | 0.33% | slow (tt 0.26%, fast 0.093%) | extracted core | late |
 | overload_late_timing | 0 | 0 | every corner: the step crosses at +97.1 to +97.2 us, the constant current at +96.3 to +99.4 us | extracted core | late |
-| overload_after, overload_after_late | at most 1% | 0.27% | slow | extracted core | overrange, late |
+| overload_after, overload_after_late | at most 1% | 0.23% | slow | extracted core | overrange, late |
 | overload_flags, overload_flags_late | 0 | 0 | every case and the frame after it | extracted core | overrange, late |
 | overload_no_trip | 0 | 0 | 0 and 250 pA, every corner | extracted core | gain |
-| overload_response | at most 1 us | 0.39 us | slow (tt 0.27 us, fast 0.17 us) | schematic | ovr |
+| overload_response | at most 1 us | 0.33 us | slow (tt 0.24 us, fast 0.17 us) | schematic | ovr |
 | parked_stability | at least 45 deg | 27.1 deg, missed | fast, R(S1 + S2) = 10 MOhm (tt 28.4, slow 34.1) | schematic | stability |
 | hold_droop | at most 0.1 mV | 0.0088 mV | fast | schematic | sh |
-| output_hold | at most 0.2 mV | 0.0116 mV | fast (tt 0.0107 mV, slow 0.0097 mV) | extracted core | gain |
+| output_hold | at most 0.2 mV | 0.0115 mV | fast (tt 0.0107 mV, slow 0.0097 mV) | extracted core | gain |
 | hold_droop_low_supply | at most 0.1 mV | 0.0020 mV | fast at 1.62 V | schematic | sh |
 
 The whole-frame cases are one channel at 2.5 nA, 10 nA and -250 pA, and two and three
@@ -103,9 +103,10 @@ the design stay open.
 
 | Item | State |
 |---|---|
-| overload_whole | three channels at 2.5 nA move the fourth by 0.97% at slow, against the project's 0.5%, because at slow they are parked last before the clamp release; nine variants of the park drive are recorded (doc/failures.rst) |
+| overload_whole | three channels at 2.5 nA move the fourth by 0.95% at slow, against the project's 0.5%, because at slow they are parked last before the clamp release; nine variants of the park drive are recorded (doc/failures.rst) |
 | overload_late_step | a step to 2.5 nA late in the window moves the others by 1.03 to 1.23%, against the project's 1%, because a channel that stops integrating inside the window changes the tail; a tail regulated from the shared mirror was not tried |
 | parked_stability | the parked loop has 27 to 34 degrees at R(S1 + S2) = 10 MOhm with the switches in their linear region, against the project's 45 |
+| ci_bench_time | the clean-clone run of commit 157e2cd summed 7708 s of bench time against the budget of 3500 s, though the whole run took 1640 s on 8 cores, because tia_ovr almost doubles the circuit equations of every bench through tia_afe (doc/ci_time.rst) |
 | clock_edges | with 2 ns clock edges the frame bench on the flow's netlist reads windows of 75 to 83 us, for a cause that is not settled, so the benches and the datasheet keep 0.2 ns edges (doc/failures.rst) |
 
 The stretch row noise_stretch is missed as well, and it gates nothing. doc/datasheet.md
