@@ -368,3 +368,10 @@ tia_ovr and the other blocks as schematics.
        +98.4, +96.3 and +99.4 us, and overload_late_timing holds at zero. overload_flags and overload_flags_late: no wrong flag
        at the fall of smp in any case or the frame after it. overload_no_trip: no flag
        at 0 or 250 pA at any corner (gain).
+   * - R33
+     - psr rows read held outputs less their clamp level. A run outside the benches
+       moved the held output alone more, most at slow, past 1 mV in a mismatch sample
+       with tia_sh's clamp unsettled.
+     - serious
+     - Documents only.
+     - No bench; signoff/pending.

@@ -150,7 +150,9 @@ Supply rejection
 ----------------
 
 psr_10k reads every frame against a ripple-free transient of the same parsed circuit,
-which holds the same mismatch sample as the rippled transients.
+which holds the same mismatch sample as the rippled transients. dev_mv is read as the
+README's psr rows are, each held output less its own clamp level at +20 us, so it is not
+the move of the held output alone.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +176,10 @@ which holds the same mismatch sample as the rippled transients.
      - 0.0097
      - 0.015 to 0.558
 
-Every sample stays below 0.69 mV against the 1 mV limit. The 10 kHz figure is about five
-times that of the circuits of commit ad5ecd2 (0.129 mV nominal), and its cause was not
-traced. The drift between two ripple-free frames reaches 0.56 mV in one sample, which
-the start-level lines' slow charging may explain. It cancels in the fit.
+At slow the held output alone moved by more than the 1 mV limit in a mismatch sample,
+because tia_sh's clamp had not settled when cds fell. That case fails. It was seen in a
+run of the held output at slow with fixed-seed samples on the extracted core, outside
+`make mismatch` and the project's benches, and it stands in signoff/pending. The 10 kHz
+figure is about five times that of the circuits of commit ad5ecd2 (0.129 mV nominal),
+and its cause was not traced. The drift between two ripple-free frames reaches 0.56 mV
+in one sample, which the start-level lines' slow charging may explain. It cancels in the fit.

@@ -64,6 +64,11 @@ list and all five planted faults caught. The whole run took 1640 s on 8 cores. T
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.562 ns, 0.114 ns | slow, fast, 5% derate | flow | flow |
 | flow_derate | at least 5% | 5% | | flow | flow |
 
+psr_1k and psr_10k read each held output at +105 us less its own clamp level at +20 us
+of the same frame, each against a ripple-free run. The ripple moves the clamp level
+too, and the held output alone moves more than these figures, most at slow, in a run of
+the held output outside the project's benches (extracted core).
+
 The project's configuration adds the rows below, whose limits are the project's. Victims
 convert 125 pA in every overload case.
 
@@ -107,6 +112,7 @@ the design stay open.
 | overload_late_step | a step to 2.5 nA late in the window moves the others by 1.03 to 1.23%, against the project's 1%, because a channel that stops integrating inside the window changes the tail; a tail regulated from the shared mirror was not tried |
 | parked_stability | the parked loop has 27 to 34 degrees at R(S1 + S2) = 10 MOhm with the switches in their linear region, against the project's 45 |
 | ci_bench_time | the clean-clone run of commit 157e2cd summed 7708 s of bench time against the budget of 3500 s, though the whole run took 1640 s on 8 cores, because tia_ovr almost doubles the circuit equations of every bench through tia_afe (doc/ci_time.rst) |
+| psr_held_mismatch | in a fixed-seed mismatch sample at slow the held output alone moved by more than 1 mV with 10 kHz ripple, because tia_sh's clamp had not settled when cds fell; no bench reads the held output alone (doc/mismatch.rst) |
 | clock_edges | with 2 ns clock edges the frame bench on the flow's netlist reads windows of 75 to 83 us, for a cause that is not settled, so the benches and the datasheet keep 0.2 ns edges (doc/failures.rst) |
 
 The stretch row noise_stretch is missed as well, and it gates nothing. doc/datasheet.md
