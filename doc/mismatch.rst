@@ -182,4 +182,5 @@ run of the held output at slow with fixed-seed samples on the extracted core, ou
 `make mismatch` and the project's benches, and it stands in signoff/pending. The 10 kHz
 figure is about five times that of the circuits of commit ad5ecd2 (0.129 mV nominal),
 and its cause was not traced. The drift between two ripple-free frames reaches 0.56 mV
-in one sample, which the start-level lines' slow charging may explain. It cancels in the fit.
+in one sample, which the start-level lines' slow charging may explain. It cancels in
+the fit.
