@@ -154,3 +154,15 @@ analog macro. The clean-clone run of commit 157e2cd, which drops the start-up sl
 of tia_ovr's follower lines, summed 7708 s of bench time and took 1640 s on 8 cores,
 with the frame bench at 21.9 time steps per second at tt. The budget of 3500 s is missed
 and stands in signoff/pending.
+
+Model bench past its time-out
+-----------------------------
+
+The clean-clone `.ci/run` of commit ad4d90f, on a slower day of the machine (12347 s of
+bench time for dipico_tia.toml against 7708 s for commit 157e2cd, psr_10k at tt 297 s
+against 144 s), ended in SIGNOFF FAIL: the model bench ran past its 10 minutes at tt and
+slow, so model_gain gave no value, and the fault sh_clamp_on_rst, which model_gain
+catches, could catch nothing. At fast the bench finished in 9.7 minutes, 6.8 of them in
+the 1026 us macro transient. Every other row gave the figure that the README gives from
+the run of commit 157e2cd. The model bench now has 20 minutes; the circuits and the
+bench are unchanged.
