@@ -165,4 +165,6 @@ slow, so model_gain gave no value, and the fault sh_clamp_on_rst, which model_ga
 catches, could catch nothing. At fast the bench finished in 9.7 minutes, 6.8 of them in
 the 1026 us macro transient. Every other row gave the figure that the README gives from
 the run of commit 157e2cd. The model bench now has 20 minutes; the circuits and the
-bench are unchanged.
+bench are unchanged. In the clean-clone `.ci/run` of commit e0805fa it took 478 to 546 s,
+and that run summed 11612 s of bench time for dipico_tia.toml, took 2760 s on 8 cores and
+exited 0.
