@@ -111,7 +111,7 @@ the design stay open.
 | overload_whole | three channels at 2.5 nA move the fourth by 0.95% at slow, against the project's 0.5%, because at slow they are parked last before the clamp release; nine variants of the park drive are recorded (doc/failures.rst) |
 | overload_late_step | a step to 2.5 nA late in the window moves the others by 1.03 to 1.23%, against the project's 1%, because a channel that stops integrating inside the window changes the tail; a tail regulated from the shared mirror was not tried |
 | parked_stability | the parked loop has 27 to 34 degrees at R(S1 + S2) = 10 MOhm with the switches in their linear region, against the project's 45 |
-| ci_bench_time | the clean-clone run of commit 157e2cd summed 7708 s of bench time against the budget of 3500 s, though the whole run took 1640 s on 8 cores, because tia_ovr almost doubles the circuit equations of every bench through tia_afe (doc/ci_time.rst) |
+| ci_bench_time | the clean-clone run of commit 157e2cd summed 7708 s of bench time against the budget of 3500 s, though the whole run took 1640 s on 8 cores (11612 s and 2760 s for commit e0805fa, on a slower day of the machine), because tia_ovr almost doubles the circuit equations of every bench through tia_afe (doc/ci_time.rst) |
 | psr_held_mismatch | in a fixed-seed mismatch sample at slow the held output alone moved by more than 1 mV with 10 kHz ripple, because tia_sh's clamp had not settled when cds fell; no bench reads the held output alone (doc/mismatch.rst) |
 | clock_edges | with 2 ns clock edges the frame bench on the flow's netlist reads windows of 75 to 83 us, for a cause that is not settled, so the benches and the datasheet keep 0.2 ns edges (doc/failures.rst) |
 
